@@ -1,0 +1,31 @@
+* giabo: top level, wiring of the leaf blocks and the control logic
+
+* giabo_open leaves the core's NMOS gate line broken between VGN and VGNI for the loop-gain probe
+.subckt giabo_open VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+xctrl TCK TDI TLD TRST_N EN TDO off off_b kick kick_b tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 VDD VSS giabo_ctrl
+xcore VDD VSS VGN VGNI vgp vcn vcp off off_b kick kick_b fast fast_b giabo_core
+xcbias VDD VSS VGN vgp vcn vcp giabo_cbias
+xbank VDD VSS VGN vcn vcp fast fast_b off_b vpr IP1 IP2 IP3 IP4 rp giabo_bank
+xsink VDD VSS vpr vcn vcp fast fast_b off IN1 IN2 rn giabo_sink
+xtmux VDD VSS rp rn tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 ITEST giabo_tmux
+
+* wire load estimates
+cwvgn VGN VSS 40f
+cwvgni VGNI VSS 20f
+cwvgp vgp VSS 40f
+cwvcn vcn VSS 60f
+cwvcp vcp VSS 60f
+cwvpr vpr VSS 60f
+cwfast fast VSS 40f
+cwfastb fast_b VSS 40f
+cwoff off VSS 40f
+cwoffb off_b VSS 40f
+cwkick kick VSS 20f
+cwkickb kick_b VSS 20f
+cwrp rp VSS 30f
+cwrn rn VSS 30f
+.ends giabo_open
+
+.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
+xtop VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST vgn vgn giabo_open
+.ends giabo

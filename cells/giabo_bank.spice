@@ -1,0 +1,62 @@
+* giabo_bank: filtered PMOS output bank with its replica and the sink feed reference
+
+.subckt giabo_bank VDD VSS VGN VCN VCP FAST FAST_B OFF_B VPR IP1 IP2 IP3 IP4 RP
+
+* reference feed, a copy of the core NMOS at 10 uA, cascoded against supply
+xnf nf VGN nfs VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xrf nfs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
+xnfc VPR VCN nf VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+
+* reference diode, two units of 12/11 at 5 uA each (gm/id about 5)
+* its cascode gives it the drain voltage of the outputs
+xpr prc VPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=11 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
+xprc VPR VCP prc VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+
+* RC filter, 287 kOhm and 13 pF of MIM plus 15 pF of gates for an 8 us time constant
+xrf1 VPR f1 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf5 f4 f5 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf10 f9 vpf VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+* MIM returned to VDD, so the filtered gate follows a ramping supply
+xcf1 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf2 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf3 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf4 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* filter bypass, wide enough that the filtered gate tracks the slewing reference, and power-down
+xbp vpf FAST_B VPR VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xbn vpf FAST VPR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xor VPR OFF_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xof vpf OFF_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs, four units each (528 um2, gm/id about 5)
+xo1 c1 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
+xo2 c2 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
+xo3 c3 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
+xo4 c4 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
+xoc1 IP1 VCP c1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+xoc2 IP2 VCP c2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+xoc3 IP3 VCP c3 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+xoc4 IP4 VCP c4 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+
+* 1:1 replica on the same gate and cascode lines, always conducting
+xorp crp vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
+xorpc RP VCP crp VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+
+* wire load estimates
+cwnf nf VSS 5f
+cwnfs nfs VSS 5f
+cwprc prc VSS 5f
+cwvpf vpf VSS 60f
+cwc1 c1 VSS 10f
+cwc2 c2 VSS 10f
+cwc3 c3 VSS 10f
+cwc4 c4 VSS 10f
+cwcrp crp VSS 10f
+.ends giabo_bank
