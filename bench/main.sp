@@ -70,13 +70,25 @@ let iout5 = -1e6 * in1
 let iout6 = -1e6 * in2
 let iq_ua = 1e6 * (-idd - ip1 - ip2 - ip3 - ip4)
 let istart_ua = 1e6 * (isense_avg + iinject_avg)
-echo "iout_ua = $&iout1"
-echo "iout_ua = $&iout2"
-echo "iout_ua = $&iout3"
-echo "iout_ua = $&iout4"
-echo "iout_ua = $&iout5"
-echo "iout_ua = $&iout6"
-echo "iq_ua = $&iq_ua"
-echo "istart_ua = $&istart_ua"
+* every output live, or no figure
+let live = 1
+if (iout1 < 10) | (iout1 > 40) | (iout2 < 10) | (iout2 > 40) | (iout3 < 10) | (iout3 > 40)
+  let live = 0
+end
+if (iout4 < 10) | (iout4 > 40) | (iout5 < 10) | (iout5 > 40) | (iout6 < 10) | (iout6 > 40)
+  let live = 0
+end
+if live = 1
+  echo "iout_ua = $&iout1"
+  echo "iout_ua = $&iout2"
+  echo "iout_ua = $&iout3"
+  echo "iout_ua = $&iout4"
+  echo "iout_ua = $&iout5"
+  echo "iout_ua = $&iout6"
+  echo "iq_ua = $&iq_ua"
+  echo "istart_ua = $&istart_ua"
+else
+  echo "an output is outside 10 to 40 uA, so no figure is printed"
+end
 .endc
 .end

@@ -55,7 +55,8 @@ tran 50n 300u
 let read = v(tread)[0]
 let final_from = read + 90u
 let final_to = read + 100u
-echo "tread_us = $&read"
+let read_us = 1e6 * read
+echo "tread_us = $&read_us"
 meas tran bypass_end when v(xdut.xtop.fast)=0.9 fall=last
 meas tran vpf_end find v(xdut.xtop.xbank.vpf) at=bypass_end
 meas tran vnf_end find v(xdut.xtop.xsink.vnf) at=bypass_end

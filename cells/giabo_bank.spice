@@ -45,9 +45,18 @@ xoc2 IP2 VCP c2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd
 xoc3 IP3 VCP c3 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
 xoc4 IP4 VCP c4 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
 
-* 1:1 replica on the same gate and cascode lines, always conducting
+* 1:1 replica on the filtered gate, always conducting
 xorp crp vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
-xorpc RP VCP crp VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+xorpc RP vcpr crp VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+
+* replica cascode line, 400 kOhm and 2 pF from vcp
+* The replica drain steps by a few hundred mV when the test pin takes it, and its
+* gate-drain charge must not reach the outputs' cascodes.
+xri1 VCP ri1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xri2 ri1 ri2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xri3 ri2 ri3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xri4 ri3 vcpr VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xci vcpr VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * wire load estimates
 cwnf nf VSS 5f
@@ -59,4 +68,5 @@ cwc2 c2 VSS 10f
 cwc3 c3 VSS 10f
 cwc4 c4 VSS 10f
 cwcrp crp VSS 10f
+cwvcpr vcpr VSS 10f
 .ends giabo_bank
