@@ -30,3 +30,6 @@ The first pdkick bench built TCK as the product of a free-running pulse and a ga
 
 ## Sunk replica switching moved IN1 and IN2 by up to 5.9 %
 The testmux bench gave test_disturb figures of 0.63 % (SEL 4 to 5) and 0.80 % (SEL 6 to 0) at tt, and 3.1 % and 5.9 % at fast_hot, on IN1 and IN2. The sunk replica's dump is a PMOS diode, which holds its drain near VDD - 0.9 V, while the test pin sits near 0.7 V, so the drain stepped by 0.28 V at tt and 0.63 V at fast_hot. The replica's cascode shared vcn with every NMOS cascode, and its gate-drain charge stepped vcn by 7 mV (tt) to 38 mV (fast_hot). Each replica cascode now has its own line, taken from vcp or vcn through 400 kOhm with 2 pF of MIM. test_disturb at tt fell to 0.0053 %.
+
+## Sunk outputs at 11.9 nA of noise at tt and 15.0 nA at fast_hot
+The noise bench gave 4.4 nA on the sourced outputs but 11.85 nA (tt) and 14.97 nA (fast_hot) on IN1 and IN2. The sink's output devices of 48/3.5 um run at gm/id near 16 at 20 uA (gm of 321 uS at tt, twice the plan's figure), and their channel noise made up about 87 % of the total. Each sink output, the replica and the reference diode now have res_high_po at the source, 6.3 kOhm for 20 uA (two strips for the reference at 10 uA), which puts gm R near 2. The sunk outputs then read 5.5 nA at tt and 6.9 nA at fast_hot.

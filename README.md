@@ -1,0 +1,112 @@
+# Giabo
+
+Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers of an accelerator die, designed at transistor level on SKY130 (sky130A). A self-biased beta-multiplier core sets a current whose transconductance tracks 1/Rs. A cascoded PMOS bank behind an RC filter sources four 20 uA outputs, and a filtered, cascoded NMOS mirror sinks two more. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of any output to one test pin, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
+
+```
+   EN TCK TDI TLD TRST_N --> giabo_ctrl (SystemVerilog, sky130_fd_sc_hd) --> TDO
+                                 | off, kick, tsel0..5
+        +------------------------+--------------------------+
+        v                        v                          v
+   giabo_core --vgn, vgp--> giabo_cbias --vcp, vcn--> giabo_bank --> IP1..IP4
+   beta multiplier,                                  PMOS bank, RC filter, bypass,
+   start-up, supply detect,      fast                replica on vpf --rp--+
+   bypass timer  -------------------------------+                         |
+                                                v                         v
+                              vpr (unfiltered) giabo_sink --> IN1, IN2   giabo_tmux --> ITEST
+                                               NMOS pair, RC filter,      steers each replica
+                                               replica on vnf --rn------> to ITEST or a dump
+```
+
+## Results
+
+All figures come from the schematic (no block is drawn yet), in the run `signoff run signoff/giabo.toml` of the revision that adds this table. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output current, typical | 19.4 to 20.6 uA | 20.23 uA | tt |
+| Output current, every corner | 10 to 40 uA | 14.21 to 30.23 uA | slow_cold, fast_hot |
+| Supply current less delivered outputs | at most 100 uA | 93.1 uA | tt |
+| Start-up branch current, live | at most 1 uA | 0.61 uA | fast_hot |
+| gm Rs change from typical | within 10 % | -1.86 % | fast_hot, -20 C |
+| Supply sensitivity, 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 1.67 % | fast_hot |
+| Start-up error 50 us after 1.62 V, 1 us and 100 us ramps | at most 1 % | 0.082 % | slow_cold, 1 us |
+| Start-up error 50 us after EN | at most 1 % | 0.087 % | slow_cold |
+| Core loop gain | at most -2 dB | -4.85 dB | fast_hot |
+| Output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 6.88 nA | fast_hot |
+| Test pin against selected output | within 2 % | 0.14 % | fast_hot |
+| Output change on a selection change | at most 0.2 % | 0.026 % | fast_hot |
+| Sigma of any output pair, 30 samples | at most 1 % | 0.58 % (IP1 to IN2) | tt |
+| Model against extracted transistors | within 3 % | not built | |
+| Logic testbench and flow | | not built | |
+
+Our own rows, from reading the plan, are in the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Error 50 us after EN returns from 1 us low | at most 1 % | 0.10 % | slow_cold |
+| Supply current with PD set | at most 2 uA | 0.50 uA | fast_hot |
+| Outputs and test pin with PD set | at most 0.1 uA | 0.033 uA | fast_hot |
+| Error 50 us after PD is cleared | at most 1 % | 0.11 % | slow_cold |
+| Outputs and test pin while KICK is set | at most 0.1 uA | 0.093 uA | fast_hot |
+| Error 50 us after KICK is released | at most 1 % | 0.0036 % | fast_hot |
+
+What is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, junction -20 to 110 C |
+| EN | input | block enabled when high; low powers every branch down |
+| TCK, TDI, TLD | input | serial test port |
+| TRST_N | input | asynchronous clear of both registers, active low; tied low in the application |
+| TDO | output | bit 4 of the shift register, for chain tests |
+| IP1 to IP4 | output | 20 uA sourced into a next stage near 0.7 V |
+| IN1, IN2 | output | 20 uA sunk from a next stage near 0.7 V |
+| ITEST | output | replica of the selected output; high impedance when none is selected |
+
+## Test register
+
+| Bits | Name | Reset | Effect |
+|---|---|---|---|
+| 2:0 | SEL | 0 | 1 to 4 select IP1 to IP4, 5 and 6 select IN1 and IN2, 0 and 7 select nothing |
+| 3 | PD | 0 | powers the whole block down for the quiescent-current test |
+| 4 | KICK | 0 | holds the core at zero current; on release the start-up restarts it |
+
+A word is sent with bit 4 first. Each rising TCK edge with TLD low shifts one bit in from TDI, so five edges place the word. A sixth rising edge with TLD high copies the shift register into the control register and does not shift. To select IP1, for example, the tester sends 0, 0, 0, 0, 1 on five edges and then raises TLD for one more edge. TRST_N must be high for the register to load. EN is combined with PD without a clock, so with TRST_N tied low the block starts from EN alone.
+
+## Operation
+
+At power-up the start-up branch sees the loop at zero current and pulls the core's PMOS gate line and the PMOS cascode line down until the loop conducts. It then draws under 1 uA. Once the supply detect is high (it trips near 1.3 to 1.4 V) and the loop conducts, a timer of about 5 to 8 us keeps both filter resistors shorted, so the filtered gates follow their references while these slew. The filter then settles the last millivolts with its 8 us time constant. The timer is held in reset while the block is off or kicked, so every start, including a quick re-enable, gets the whole bypass.
+
+Each filter capacitor returns to the rail of its own mirror, so the filtered gates follow a ramping supply. The sink is fed from the unfiltered bank gate, so every output sees exactly one filter pole.
+
+In test mode the replica on the selected side is switched from its local dump to ITEST, which the tester holds near 0.7 V. Both replicas always conduct, and their cascodes have lines of their own, so a selection change moves no output gate or cascode line. PD turns every branch off and takes ITEST to high impedance.
+
+## Building and testing
+
+These tools must be on PATH: `signoff` (the project's sign-off command), ngspice 45, Yosys with read_slang, and Python 3. The kit is found through `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. While the items in signoff/pending are open, the run ends SIGNOFF OPEN.
+
+Run the main bench at the typical corner:
+
+    make sim BENCH=main CORNER=tt
+
+Run the tests and the whole sign-off, as CI does:
+
+    make test
+
+`make ctrl` synthesises the control logic to build/ctrl/giabo_ctrl.spice, which every whole-circuit bench simulates with the kit's transistor-level cells. `make signoff` runs the sign-off alone.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block; cells/giabo.spice wires them |
+| rtl/giabo_ctrl.sv | the serial test register |
+| scripts/ | synthesis script and the generator of the logic's SPICE netlist |
+| bench/ | ngspice testbenches, one per row group |
+| signoff/ | the locked limits, the configuration and the open items |
+| tests/ | tests of the benches' measurements and of the netlist generator, and a gate-level check of the register |
+| doc/ | design review table and design notes |
+
+The two reference documents came with the specification in Chinese: "Current references in analog CMOS IC design, designed and simulated in Cadence Virtuoso IC617" and "Design of an adjustable current reference" (master's thesis, Xidian University, 2012). They are not part of this repository.
