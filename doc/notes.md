@@ -20,7 +20,7 @@ Because vcn now comes from vgp, the start-up injector pulls vgp down instead of 
 With two nfet_01v8 diodes of 1/4 um the detect tripped at 1.58 V (tt), 1.62 V (slow_cold, the very end of the ramp) and 1.53 V (fast_hot), read from the startup bench with a 100 us ramp (`supply_detect_v`). Diodes of 4/1 um gave 1.23, 1.30 and 1.16 V. The diodes are now 1.5/1 um, which gives 1.39 V at tt, 1.37 V at slow_cold and 1.29 V at fast_hot, inside the 1.2 to 1.5 V window at all three corners.
 
 ## Start-up stalled for 60 us after a long power-down
-In the enable bench at tt, EN rose at 20 us but the outputs stayed at leakage until about 80 us, and the start-up sense oscillated around mid-rail. While powered down, vcp had floated up to about 1.65 V, which held the cascode of the wide core branch off. The injector could only pull vgp, and vgn crept up by leakage. A second injector device now pulls vcp down under the same conditions. The loop then starts within 0.6 us of EN (enable bench, tt). A power-up from 0 V never showed the fault, because every node starts at 0 V there.
+In the enable bench at tt, EN rose at 20 us but the outputs stayed at leakage until about 80 us, and the start-up sense oscillated around mid-rail. While powered down, vcp had floated up to about 1.65 V, which held the cascode of the wide core branch off. The injector could only pull vgp, and vgn crept up by leakage. A second injector device now pulls vcp down under the same conditions. The loop then starts within 0.6 us of EN (a scratch copy of the enable bench with the inner nodes saved, tt). A power-up from 0 V never showed the fault, because every node starts at 0 V there.
 
 ## Gate still 5 mV off when the bypass ended
 With the first bypass switches (2/0.15 um PMOS and 1/0.15 um NMOS) and a timer of about 5 us, vpf still trailed vpr by 5.3 mV when the bypass ended at tt, and the filter then took 30 us to close the gap. The reference diode slews the whole filtered node (about 28 pF) with its 10 uA, which takes about 2.6 us, and the switch resistance added its own lag. The switches are now 8/0.15 and 4/0.15 um and the timer charges 6 pF from a smaller copy (about 6 us at tt, 8 us at slow_cold and 4.7 us at fast_hot after EN). The error at the end of the bypass fell to 0.25 mV at tt, 0.18 mV at slow_cold and 3.6 mV at fast_hot (enable bench).
