@@ -82,7 +82,7 @@ The plan was reviewed before any circuit was drawn, by reading only, and the fau
    * - 1
      - A block that never starts passes startup_enable, noise and startup_ramp, since its error is measured against its own leakage.
      - passes a dead design
-     - The startup, enable, noise, testmux, supply, pdkick and mismatch benches print no figure unless every output's final current lies within 10 to 40 uA.
+     - Every whole-circuit bench (main, gmrs, startup, enable, supply, stability, noise, testmux, pdkick, mismatch) prints no figure unless every output lies within 10 to 40 uA when it is read. Tests with dead stand-in circuits check this for each bench.
      - those benches
      - The enable bench caught a 60 us start-up stall after a long power-down (doc/notes.md).
    * - 2
