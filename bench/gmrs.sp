@@ -76,7 +76,9 @@ let iout6 = -1e6 * in2
 let live1 = (iout1 ge 10) & (iout1 le 40) & (iout2 ge 10) & (iout2 le 40)
 let live2 = (iout3 ge 10) & (iout3 le 40) & (iout4 ge 10) & (iout4 le 40)
 let live3 = (iout5 ge 10) & (iout5 le 40) & (iout6 ge 10) & (iout6 le 40)
-let live = live1 & live2 & live3
+* the current in Rs is the core's branch current, which feeds the bank at a ratio of 2
+let live4 = (2e6 * irs_avg ge 10) & (2e6 * irs_avg le 40)
+let live = live1 & live2 & live3 & live4
 
 if live
   let rs_kohm = 1e-3 * vrs_avg / irs_avg
@@ -88,7 +90,7 @@ if live
   echo "gm_rs = $&gm_rs"
   echo "dev_pct = $&dev_pct"
 else
-  echo "an output is outside 10 to 40 uA, so the loop is not live and no gm times Rs is given"
+  echo "an output or twice the current in Rs is outside 10 to 40 uA, so no gm times Rs is given"
 end
 .endc
 .end

@@ -50,6 +50,7 @@ ctdo tdo 0 5f
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd) v(vgn) v(vgni) i(vtian)
+save @m.xdut.xcore.xpu.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * start-up from zero supply
 tran 100n 100u
@@ -69,7 +70,13 @@ let iout6 = -1e6 * settled6
 let live1 = (iout1 ge 10) & (iout1 le 40) & (iout2 ge 10) & (iout2 le 40)
 let live2 = (iout3 ge 10) & (iout3 le 40) & (iout4 ge 10) & (iout4 le 40)
 let live3 = (iout5 ge 10) & (iout5 le 40) & (iout6 ge 10) & (iout6 le 40)
-let live = live1 & live2 & live3
+* the core's unit branch feeds the bank at a ratio of 2, so twice its current is held to the same range
+let unit = abs(@m.xdut.xcore.xpu.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran unit_avg avg unit from=90u to=100u
+let core_ua = 1e6 * unit_avg
+let live4 = (2 * core_ua ge 10) & (2 * core_ua le 40)
+echo "core_ua = $&core_ua"
+let live = live1 & live2 & live3 & live4
 set liveplot = $curplot
 
 if live
