@@ -7,45 +7,16 @@
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvss vss 0 0
 ven en_d 0 pwl(0 0 20u 0 20.001u {vdd} 200u {vdd} 200.001u 0 201u 0 201.001u {vdd})
-ren en_d en 1k
 vtrst trst_d 0 0
-rtrst trst_d trst 1k
 vtck tck_d 0 0
-rtck tck_d tck 1k
 vtdi tdi_d 0 0
-rtdi tdi_d tdi 1k
 vtld tld_d 0 0
-rtld tld_d tld 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6)
-save v(xdut.xtop.fast) v(xdut.xtop.xbank.vpf) v(xdut.xtop.xsink.vnf)
+save v(xdut.fast) v(xdut.xbank.vpf) v(xdut.xsink.vnf)
 tran 50n 351u
 
 * first enable read at 70 us against 170 to 180 us; the 1 us low case is read at 251 us against 341 to 351 us
@@ -65,14 +36,14 @@ while k <= 6
 end
 
 * filtered gates when each bypass ends
-meas tran bypass_first when v(xdut.xtop.fast)=0.9 fall=1
-meas tran bypass_again when v(xdut.xtop.fast)=0.9 fall=last
-meas tran vpf_first find v(xdut.xtop.xbank.vpf) at=bypass_first
-meas tran vnf_first find v(xdut.xtop.xsink.vnf) at=bypass_first
-meas tran vpf_again find v(xdut.xtop.xbank.vpf) at=bypass_again
-meas tran vnf_again find v(xdut.xtop.xsink.vnf) at=bypass_again
-meas tran vpf_final avg v(xdut.xtop.xbank.vpf) from=170u to=180u
-meas tran vnf_final avg v(xdut.xtop.xsink.vnf) from=170u to=180u
+meas tran bypass_first when v(xdut.fast)=0.9 fall=1
+meas tran bypass_again when v(xdut.fast)=0.9 fall=last
+meas tran vpf_first find v(xdut.xbank.vpf) at=bypass_first
+meas tran vnf_first find v(xdut.xsink.vnf) at=bypass_first
+meas tran vpf_again find v(xdut.xbank.vpf) at=bypass_again
+meas tran vnf_again find v(xdut.xsink.vnf) at=bypass_again
+meas tran vpf_final avg v(xdut.xbank.vpf) from=170u to=180u
+meas tran vnf_final avg v(xdut.xsink.vnf) from=170u to=180u
 let bypass_first_us = 1e6 * (bypass_first - 20u)
 let bypass_again_us = 1e6 * (bypass_again - 201u)
 let vpf_error_first_mv = 1000 * (vpf_first - vpf_final)

@@ -1,4 +1,4 @@
-* giabo mismatch: pair differences of the six settled outputs, one sample a run
+* giabo mismatch: pair differences of the six settled outputs and their start-up error, one sample a run
 
 .include ../cells/giabo.spice
 .param vdd=1.8
@@ -7,45 +7,16 @@
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvss vss 0 0
 ven en_d 0 pwl(0 0 1u {vdd})
-ren en_d en 1k
 vtrst trst_d 0 0
-rtrst trst_d trst 1k
 vtck tck_d 0 0
-rtck tck_d tck 1k
 vtdi tdi_d 0 0
-rtdi tdi_d tdi 1k
 vtld tld_d 0 0
-rtld tld_d tld 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
-save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6)
-tran 20n 100u
+save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)
+tran 20n 150u
 
 * settled window, sunk currents taken positive
 * A failed measure keeps any old value, so each result is zeroed first and then fails the range check.
@@ -55,12 +26,12 @@ let p3 = 0
 let p4 = 0
 let n1 = 0
 let n2 = 0
-meas tran p1 avg i(vl1) from=90u to=100u
-meas tran p2 avg i(vl2) from=90u to=100u
-meas tran p3 avg i(vl3) from=90u to=100u
-meas tran p4 avg i(vl4) from=90u to=100u
-meas tran n1 avg i(vl5) from=90u to=100u
-meas tran n2 avg i(vl6) from=90u to=100u
+meas tran p1 avg i(vl1) from=140u to=150u
+meas tran p2 avg i(vl2) from=140u to=150u
+meas tran p3 avg i(vl3) from=140u to=150u
+meas tran p4 avg i(vl4) from=140u to=150u
+meas tran n1 avg i(vl5) from=140u to=150u
+meas tran n2 avg i(vl6) from=140u to=150u
 let n1 = -n1
 let n2 = -n2
 
@@ -111,6 +82,34 @@ else
   echo "d_p3_n2 = $&d_p3_n2"
   echo "d_p4_n1 = $&d_p4_n1"
   echo "d_p4_n2 = $&d_p4_n2"
+
+* error 50 us after the 1 us ramp crosses 1.62 V, against the settled value
+  meas tran supply find v(vdd) at=149u
+  let tread = 1u * 1.62 / supply + 50u
+  let k = 1
+  while k <= 6
+    let at_read = 0
+    meas tran at_read find i(vl$&k) at=$&tread
+    let final = p1
+    if k = 2
+      let final = p2
+    end
+    if k = 3
+      let final = p3
+    end
+    if k = 4
+      let final = p4
+    end
+    if k = 5
+      let final = -n1
+    end
+    if k = 6
+      let final = -n2
+    end
+    let settle_pct = 100 * abs(at_read / final - 1)
+    echo "settle_pct = $&settle_pct"
+    let k = k + 1
+  end
 end
 .endc
 .end

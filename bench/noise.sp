@@ -1,4 +1,4 @@
-* giabo noise: output current noise from 10 kHz to 10 MHz, with the main devices' shares
+* giabo noise: output current noise from 10 kHz to 10 MHz
 
 .include ../cells/giabo.spice
 .param vdd=1.8
@@ -8,42 +8,12 @@
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd}) ac 0
 vvss vss 0 0
 ven en_d 0 dc {vdd} pwl(0 0 1u {vdd})
-ren en_d en 1k
 vtrst trst_d 0 0
-rtrst trst_d trst 1k
 vtck tck_d 0 0
-rtck tck_d tck 1k
 vtdi tdi_d 0 0
-rtdi tdi_d tdi 1k
 vtld tld_d 0 0
-rtld tld_d tld 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-* The load is noiseless, so the noise voltage at a pin over 1 kOhm is the output's noise current.
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)
@@ -99,43 +69,7 @@ if live
     setplot $noiseplot
     let lost = {$noiseop}.moved
 
-    * each device's share of the noise power
-    let total = onoise_total^2
-    let output = onoise_total.m.xdut.xtop.xbank.xo{$k}.msky130_fd_pr__pfet_01v8_lvt^2
-    let cascode = onoise_total.m.xdut.xtop.xbank.xoc{$k}.msky130_fd_pr__pfet_01v8_lvt^2
-    let filter = 0
-    foreach s 1 2 3 4 5 6 7 8 9 10
-      let filter = filter + onoise_total_r.xdut.xtop.xbank.xrf{$s}.rbody^2 + onoise_total_r.xdut.xtop.xbank.xrf{$s}.rhead^2
-    end
-    let bank_reference = onoise_total.m.xdut.xtop.xbank.xpr.msky130_fd_pr__pfet_01v8_lvt^2
-    let bank_feed = onoise_total.m.xdut.xtop.xbank.xnf.msky130_fd_pr__nfet_01v8^2
-    let core_xn1 = onoise_total.m.xdut.xtop.xcore.xn1.msky130_fd_pr__nfet_01v8^2
-    let core_xn2 = onoise_total.m.xdut.xtop.xcore.xn2.msky130_fd_pr__nfet_01v8^2
-    let core_xpu = onoise_total.m.xdut.xtop.xcore.xpu.msky130_fd_pr__pfet_01v8_lvt^2
-    let core_xpw = onoise_total.m.xdut.xtop.xcore.xpw.msky130_fd_pr__pfet_01v8_lvt^2
-    let core_degeneration = 0
-    foreach r xr1 xr2
-      let core_degeneration = core_degeneration + onoise_total_r.xdut.xtop.xcore.{$r}.rbody^2 + onoise_total_r.xdut.xtop.xcore.{$r}.rhead^2
-    end
-    let core_rs = 0
-    foreach r xrs1 xrs2 xrs3 xrs4
-      let core_rs = core_rs + onoise_total_r.xdut.xtop.xcore.{$r}.rbody^2 + onoise_total_r.xdut.xtop.xcore.{$r}.rhead^2
-    end
-    let listed = output + cascode + filter + bank_reference + bank_feed
-    let listed = listed + core_xn1 + core_xn2 + core_xpu + core_xpw + core_degeneration + core_rs
     let inoise_na = 1e6 * onoise_total
-    let share_output_pct = 100 * output / total
-    let share_cascode_pct = 100 * cascode / total
-    let share_filter_pct = 100 * filter / total
-    let share_bank_reference_pct = 100 * bank_reference / total
-    let share_bank_feed_pct = 100 * bank_feed / total
-    let share_core_xn1_pct = 100 * core_xn1 / total
-    let share_core_xn2_pct = 100 * core_xn2 / total
-    let share_core_xpu_pct = 100 * core_xpu / total
-    let share_core_xpw_pct = 100 * core_xpw / total
-    let share_core_degeneration_pct = 100 * core_degeneration / total
-    let share_core_rs_pct = 100 * core_rs / total
-    let share_rest_pct = 100 * (total - listed) / total
 
     echo "output IP$k"
     if lost
@@ -143,18 +77,6 @@ if live
       echo "inoise_na = failed"
     else
       echo "inoise_na = $&inoise_na"
-      echo "share_output_pct = $&share_output_pct"
-      echo "share_cascode_pct = $&share_cascode_pct"
-      echo "share_filter_pct = $&share_filter_pct"
-      echo "share_bank_reference_pct = $&share_bank_reference_pct"
-      echo "share_bank_feed_pct = $&share_bank_feed_pct"
-      echo "share_core_xn1_pct = $&share_core_xn1_pct"
-      echo "share_core_xn2_pct = $&share_core_xn2_pct"
-      echo "share_core_xpu_pct = $&share_core_xpu_pct"
-      echo "share_core_xpw_pct = $&share_core_xpw_pct"
-      echo "share_core_degeneration_pct = $&share_core_degeneration_pct"
-      echo "share_core_rs_pct = $&share_core_rs_pct"
-      echo "share_rest_pct = $&share_rest_pct"
     end
   end
 
@@ -177,47 +99,7 @@ if live
     setplot $noiseplot
     let lost = {$noiseop}.moved
 
-    * each device's share of the noise power
-    let total = onoise_total^2
-    let output = onoise_total.m.xdut.xtop.xsink.xo{$k}.msky130_fd_pr__nfet_01v8^2
-    let cascode = onoise_total.m.xdut.xtop.xsink.xoc{$k}.msky130_fd_pr__nfet_01v8^2
-    let filter = 0
-    foreach s 1 2 3 4 5 6 7 8 9 10
-      let filter = filter + onoise_total_r.xdut.xtop.xsink.xrf{$s}.rbody^2 + onoise_total_r.xdut.xtop.xsink.xrf{$s}.rhead^2
-    end
-    let sink_reference = onoise_total.m.xdut.xtop.xsink.xnr.msky130_fd_pr__nfet_01v8^2
-    let sink_feed = onoise_total.m.xdut.xtop.xsink.xpf.msky130_fd_pr__pfet_01v8_lvt^2
-    let bank_reference = onoise_total.m.xdut.xtop.xbank.xpr.msky130_fd_pr__pfet_01v8_lvt^2
-    let bank_feed = onoise_total.m.xdut.xtop.xbank.xnf.msky130_fd_pr__nfet_01v8^2
-    let core_xn1 = onoise_total.m.xdut.xtop.xcore.xn1.msky130_fd_pr__nfet_01v8^2
-    let core_xn2 = onoise_total.m.xdut.xtop.xcore.xn2.msky130_fd_pr__nfet_01v8^2
-    let core_xpu = onoise_total.m.xdut.xtop.xcore.xpu.msky130_fd_pr__pfet_01v8_lvt^2
-    let core_xpw = onoise_total.m.xdut.xtop.xcore.xpw.msky130_fd_pr__pfet_01v8_lvt^2
-    let core_degeneration = 0
-    foreach r xr1 xr2
-      let core_degeneration = core_degeneration + onoise_total_r.xdut.xtop.xcore.{$r}.rbody^2 + onoise_total_r.xdut.xtop.xcore.{$r}.rhead^2
-    end
-    let core_rs = 0
-    foreach r xrs1 xrs2 xrs3 xrs4
-      let core_rs = core_rs + onoise_total_r.xdut.xtop.xcore.{$r}.rbody^2 + onoise_total_r.xdut.xtop.xcore.{$r}.rhead^2
-    end
-    let listed = output + cascode + filter + sink_reference + sink_feed + bank_reference + bank_feed
-    let listed = listed + core_xn1 + core_xn2 + core_xpu + core_xpw + core_degeneration + core_rs
     let inoise_na = 1e6 * onoise_total
-    let share_output_pct = 100 * output / total
-    let share_cascode_pct = 100 * cascode / total
-    let share_filter_pct = 100 * filter / total
-    let share_sink_reference_pct = 100 * sink_reference / total
-    let share_sink_feed_pct = 100 * sink_feed / total
-    let share_bank_reference_pct = 100 * bank_reference / total
-    let share_bank_feed_pct = 100 * bank_feed / total
-    let share_core_xn1_pct = 100 * core_xn1 / total
-    let share_core_xn2_pct = 100 * core_xn2 / total
-    let share_core_xpu_pct = 100 * core_xpu / total
-    let share_core_xpw_pct = 100 * core_xpw / total
-    let share_core_degeneration_pct = 100 * core_degeneration / total
-    let share_core_rs_pct = 100 * core_rs / total
-    let share_rest_pct = 100 * (total - listed) / total
 
     echo "output IN$k"
     if lost
@@ -225,20 +107,6 @@ if live
       echo "inoise_na = failed"
     else
       echo "inoise_na = $&inoise_na"
-      echo "share_output_pct = $&share_output_pct"
-      echo "share_cascode_pct = $&share_cascode_pct"
-      echo "share_filter_pct = $&share_filter_pct"
-      echo "share_sink_reference_pct = $&share_sink_reference_pct"
-      echo "share_sink_feed_pct = $&share_sink_feed_pct"
-      echo "share_bank_reference_pct = $&share_bank_reference_pct"
-      echo "share_bank_feed_pct = $&share_bank_feed_pct"
-      echo "share_core_xn1_pct = $&share_core_xn1_pct"
-      echo "share_core_xn2_pct = $&share_core_xn2_pct"
-      echo "share_core_xpu_pct = $&share_core_xpu_pct"
-      echo "share_core_xpw_pct = $&share_core_xpw_pct"
-      echo "share_core_degeneration_pct = $&share_core_degeneration_pct"
-      echo "share_core_rs_pct = $&share_core_rs_pct"
-      echo "share_rest_pct = $&share_rest_pct"
     end
   end
 else

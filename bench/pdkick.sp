@@ -5,11 +5,10 @@
 
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvss vss 0 0
-ren vdd en 1k
+ven en_d vdd 0
 
 * register clear released at 5 us
 vtrst trst_d 0 pwl(0 0 5u 0 5.001u {vdd})
-rtrst trst_d trst 1k
 
 * six TCK pulses for each word, rising at n + 0.5 us
 vtck tck_d 0 pwl(0 0 60.5u 0 60.501u {vdd} 61u {vdd} 61.001u 0 61.5u 0 61.501u {vdd} 62u {vdd} 62.001u 0
@@ -24,40 +23,13 @@ vtck tck_d 0 pwl(0 0 60.5u 0 60.501u {vdd} 61u {vdd} 61.001u 0 61.5u 0 61.501u {
 + 210.5u 0 210.501u {vdd} 211u {vdd} 211.001u 0 211.5u 0 211.501u {vdd} 212u {vdd} 212.001u 0
 + 212.5u 0 212.501u {vdd} 213u {vdd} 213.001u 0 213.5u 0 213.501u {vdd} 214u {vdd} 214.001u 0
 + 214.5u 0 214.501u {vdd} 215u {vdd} 215.001u 0 215.5u 0 215.501u {vdd} 216u {vdd} 216.001u 0)
-rtck tck_d tck 1k
 
 * words, bit 4 first: 01000 (PD) at 65.5 us, 00000 at 115.5 us, 10000 (KICK) at 185.5 us, 00000 at 215.5 us
 vtdi tdi_d 0 pwl(0 0 61u 0 61.001u {vdd} 62u {vdd} 62.001u 0 180u 0 180.001u {vdd} 181u {vdd} 181.001u 0)
-rtdi tdi_d tdi 1k
 vtld tld_d 0 pwl(0 0 65u 0 65.001u {vdd} 66u {vdd} 66.001u 0 115u 0 115.001u {vdd} 116u {vdd} 116.001u 0
 + 185u 0 185.001u {vdd} 186u {vdd} 186.001u 0 215u 0 215.001u {vdd} 216u {vdd} 216.001u 0)
-rtld tld_d tld 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vvdd)

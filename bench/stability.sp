@@ -8,49 +8,16 @@
 vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vvss vss 0 0
 ven en_d 0 dc {vdd} pwl(0 0 1u {vdd})
-ren en_d en 1k
 vtrst trst_d 0 0
-rtrst trst_d trst 1k
 vtck tck_d 0 0
-rtck tck_d tck 1k
 vtdi tdi_d 0 0
-rtdi tdi_d tdi 1k
 vtld tld_d 0 0
-rtld tld_d tld 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest vgn vgni giabo_open
-
-* Tian probe, VGN drives the break and VGNI loads it
-vtian vgn vgni dc 0 ac 0
-itian 0 vgn dc 0 ac 0
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd) v(vgn) v(vgni) i(vtian)
-save @m.xdut.xcore.xpu.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xdut.xcore.ns)
 
 * start-up from zero supply
 tran 100n 100u
@@ -70,12 +37,13 @@ let iout6 = -1e6 * settled6
 let live1 = (iout1 ge 10) & (iout1 le 40) & (iout2 ge 10) & (iout2 le 40)
 let live2 = (iout3 ge 10) & (iout3 le 40) & (iout4 ge 10) & (iout4 le 40)
 let live3 = (iout5 ge 10) & (iout5 le 40) & (iout6 ge 10) & (iout6 le 40)
-* the core's unit branch feeds the bank at a ratio of 2, so twice its current is held to the same range
-let unit = abs(@m.xdut.xcore.xpu.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran unit_avg avg unit from=90u to=100u
-let core_ua = 1e6 * unit_avg
-let live4 = (2 * core_ua ge 10) & (2 * core_ua le 40)
-echo "core_ua = $&core_ua"
+* the drop across Rs, about 0.1 V when the core runs at 10 uA, shows the core branch itself live
+* It is read from nets, since devices are renumbered in an extracted core.
+let rs_drop = v(vdd) - v(xdut.xcore.ns)
+meas tran rs_avg avg rs_drop from=90u to=100u
+let core_rs_mv = 1000 * rs_avg
+let live4 = (core_rs_mv ge 30) & (core_rs_mv le 400)
+echo "core_rs_mv = $&core_rs_mv"
 let live = live1 & live2 & live3 & live4
 set liveplot = $curplot
 

@@ -7,48 +7,20 @@
 * the pin EN is tied to the ramping supply through 1 kOhm
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vvss vss 0 0
-ren vdd en 1k
+ven en_d vdd 0
 vtrst trst_d 0 0
-rtrst trst_d trst 1k
 vtck tck_d 0 0
-rtck tck_d tck 1k
 vtdi tdi_d 0 0
-rtdi tdi_d tdi 1k
 vtld tld_d 0 0
-rtld tld_d tld 1k
 
 * read time, computed so that a ramp ending at 1.62 V is read from its end
 vread tread 0 {tramp * 1.62 / vdd + 50u}
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(tread) v(vdd)
-save v(xdut.xtop.fast) v(xdut.xtop.xbank.vpf) v(xdut.xtop.xsink.vnf) v(xdut.xtop.xcore.sd)
+save v(xdut.fast) v(xdut.xbank.vpf) v(xdut.xsink.vnf) v(xdut.xcore.sd)
 tran 50n 300u
 
 * the final value is taken 100 us after the read
@@ -57,20 +29,20 @@ let final_from = read + 90u
 let final_to = read + 100u
 let read_us = 1e6 * read
 echo "tread_us = $&read_us"
-meas tran bypass_end when v(xdut.xtop.fast)=0.9 fall=last
-meas tran vpf_end find v(xdut.xtop.xbank.vpf) at=bypass_end
-meas tran vnf_end find v(xdut.xtop.xsink.vnf) at=bypass_end
+meas tran bypass_end when v(xdut.fast)=0.9 fall=last
+meas tran vpf_end find v(xdut.xbank.vpf) at=bypass_end
+meas tran vnf_end find v(xdut.xsink.vnf) at=bypass_end
 meas tran vdd_end find v(vdd) at=bypass_end
-meas tran vpf_final avg v(xdut.xtop.xbank.vpf) from=$&final_from to=$&final_to
-meas tran vnf_final avg v(xdut.xtop.xsink.vnf) from=$&final_from to=$&final_to
+meas tran vpf_final avg v(xdut.xbank.vpf) from=$&final_from to=$&final_to
+meas tran vnf_final avg v(xdut.xsink.vnf) from=$&final_from to=$&final_to
 meas tran vdd_final avg v(vdd) from=$&final_from to=$&final_to
-meas tran vpf_read find v(xdut.xtop.xbank.vpf) at=$&read
+meas tran vpf_read find v(xdut.xbank.vpf) at=$&read
 meas tran vdd_read find v(vdd) at=$&read
 let headroom_end_mv = 1000 * (vdd_end - vpf_end)
 let headroom_read_mv = 1000 * (vdd_read - vpf_read)
 let vpf_error_mv = 1000 * ((vdd_end - vpf_end) - (vdd_final - vpf_final))
 let vnf_error_mv = 1000 * (vnf_end - vnf_final)
-meas tran detect when v(xdut.xtop.xcore.sd)=0.6 rise=last
+meas tran detect when v(xdut.xcore.sd)=0.6 rise=last
 meas tran detect_vdd find v(vdd) at=detect
 let bypass_end_us = 1e6 * bypass_end
 echo "bypass_end_us = $&bypass_end_us"

@@ -6,41 +6,13 @@
 * start at the corner's supply, then hold 1.62, 1.8 and 1.98 V with 20 us ramps between
 vvdd vdd 0 pwl(0 0 1u {vdd} 60u {vdd} 80u 1.62 140u 1.62 160u 1.8 220u 1.8 240u 1.98 300u 1.98)
 vvss vss 0 0
-ren vdd en 1k
+ven en_d vdd 0
 vtrst trst_d 0 0
-rtrst trst_d trst 1k
 vtck tck_d 0 0
-rtck tck_d tck 1k
 vtdi tdi_d 0 0
-rtdi tdi_d tdi 1k
 vtld tld_d 0 0
-rtld tld_d tld 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6)

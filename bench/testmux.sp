@@ -7,11 +7,9 @@
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvss vss 0 0
 ven en_d 0 pwl(0 0 1u {vdd})
-ren en_d en 1k
 
 * TRST_N clears both registers through power-up and is released at 40 us
 vtrst trst_d 0 pwl(0 0 40u 0 40.001u {vdd})
-rtrst trst_d trst 1k
 
 * serial loads every 66 us from 100 us: five shift edges, then a load edge with TLD high
 * The TLD edge of load k is at 105.5 us + (k - 1) 66 us, and the dwell after it is 60 us.
@@ -25,9 +23,7 @@ vtck tck_d 0 pwl(0 0 100u 0
 + 104.5u 0 104.501u {vdd} 105u {vdd} 105.001u 0
 + 105.5u 0 105.501u {vdd} 106u {vdd} 106.001u 0
 + 166u 0) r=100u
-rtck tck_d tck 1k
 vtld tld_d 0 pwl(0 0 100u 0 105u 0 105.001u {vdd} 106u {vdd} 106.001u 0 166u 0) r=100u
-rtld tld_d tld 1k
 
 * words {KICK, PD, SEL[2:0]}, bit 4 first: SEL = 1, 2, 3, 4, 5, 6, 0
 vtdi tdi_d 0 pwl(0 0
@@ -38,33 +34,8 @@ vtdi tdi_d 0 pwl(0 0
 + 366u 0 366.001u {vdd} 367u {vdd} 367.001u 0
 + 368u 0 368.001u {vdd} 369u {vdd} 369.001u 0
 + 432u 0 432.001u {vdd} 434u {vdd} 434.001u 0)
-rtdi tdi_d tdi 1k
 
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
-
-* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
-vl1 l1 0 0.7
-vl2 l2 0 0.7
-vl3 l3 0 0.7
-vl4 l4 0 0.7
-vl5 l5 0 0.7
-vl6 l6 0 0.7
-vl7 l7 0 0.7
-rl1 ip1 l1 1k noisy=0
-rl2 ip2 l2 1k noisy=0
-rl3 ip3 l3 1k noisy=0
-rl4 ip4 l4 1k noisy=0
-rl5 in1 l5 1k noisy=0
-rl6 in2 l6 1k noisy=0
-rl7 itest l7 1k noisy=0
-cl1 ip1 0 1p
-cl2 ip2 0 1p
-cl3 ip3 0 1p
-cl4 ip4 0 1p
-cl5 in1 0 1p
-cl6 in2 0 1p
-cl7 itest 0 1p
-ctdo tdo 0 5f
+.include harness.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)

@@ -1,13 +1,14 @@
 * giabo: top level, wiring of the leaf blocks and the control logic
 
-* giabo_open leaves the core's NMOS gate line broken between VGN and VGNI for the loop-gain probe
-.subckt giabo_open VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+* giabo_open leaves the core's NMOS gate line broken between VGN and VGNI for the loop-gain probe,
+* and brings out VDDS, the supply of every start-up device, so that its current can be read
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 xctrl TCK TDI TLD TRST_N EN TDO off off_b kick kick_b tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 VDD VSS giabo_ctrl
-xcore VDD VSS VGN VGNI vgp vcn vcp off off_b kick kick_b fast fast_b giabo_core
-xcbias VDD VSS VGN vgp vcn vcp giabo_cbias
-xbank VDD VSS VGN vcn vcp fast fast_b off_b vpr IP1 IP2 IP3 IP4 rp giabo_bank
-xsink VDD VSS vpr vcn vcp fast fast_b off IN1 IN2 rn giabo_sink
-xtmux VDD VSS rp rn tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 ITEST giabo_tmux
+xcore VDD VDDS VSS VGN VGNI vgp vcn vcq off off_b kick kick_b fast fast_b giabo_core
+xcbias VDD VSS VGN vgp vcn vcp vcs vcq giabo_cbias
+xbank VDD VSS VGN vcn vcp fast fast_b off_b kick_b vpr IP1 IP2 IP3 IP4 rp giabo_bank
+xsink VDD VSS vpr vcs vcp fast fast_b off kick IN1 IN2 rn giabo_sink
+xtmux VDD VSS vcn rp rn tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 ITEST giabo_tmux
 
 * wire load estimates
 cwvgn VGN VSS 40f
@@ -15,6 +16,8 @@ cwvgni VGNI VSS 20f
 cwvgp vgp VSS 40f
 cwvcn vcn VSS 60f
 cwvcp vcp VSS 60f
+cwvcs vcs VSS 30f
+cwvcq vcq VSS 20f
 cwvpr vpr VSS 60f
 cwfast fast VSS 40f
 cwfastb fast_b VSS 40f
@@ -27,5 +30,5 @@ cwrn rn VSS 30f
 .ends giabo_open
 
 .subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
-xtop VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST vgn vgn giabo_open
+xtop VDD VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST vgn vgn giabo_open
 .ends giabo

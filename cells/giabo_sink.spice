@@ -1,10 +1,10 @@
 * giabo_sink: filtered NMOS output pair fed from the unfiltered bank gate
 
-.subckt giabo_sink VDD VSS VPR VCN VCP FAST FAST_B OFF IN1 IN2 RN
+.subckt giabo_sink VDD VSS VPR VCN VCP FAST FAST_B OFF KICK IN1 IN2 RN
 
 * feed, two bank units at 10 uA, cascoded against supply
 xpf pf VPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=11 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-xpfc vnr VCP pf VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+xpfc vnr VCP pf VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=10.44 as=10.44 pd=73.2 ps=73.2
 
 * reference diode, two units of 12/3.5, cascoded like the outputs
 xnr nrc vnr nrs VSS sky130_fd_pr__nfet_01v8 w=24 l=3.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
@@ -29,11 +29,14 @@ xcf2 vnf VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xcf3 vnf VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xcf4 vnf VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
-* filter bypass, wide enough that the filtered gate tracks the slewing reference, and power-down
+* filter bypass, wide enough that the filtered gate tracks the slewing reference
 xbp vnf FAST_B vnr VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 xbn vnf FAST vnr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xor vnr OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xof vnf OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference gate pulled down while off or kicked
+* No pull sits on vnf itself, since the bypass is held on while off or kicked and vnf follows vnr.
+xor vnr OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xork vnr KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * outputs, four units each (168 um2)
 * They run at gm/id near 16, so 6.3 kOhm of degeneration (gm R about 2) cuts their channel noise.

@@ -9,6 +9,9 @@ REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
 RUNS = REPO / "build" / "test" / "benches"
 CELLS_LINE = ".include ../cells/giabo.spice"
+HARNESS_LINE = ".include harness.sp"
+HARNESS = REPO / "bench" / "harness.sp"
+INCLUDE = re.compile(r"^\s*\.inc\w*\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 SIMULATION_SECONDS = 120
@@ -40,8 +43,18 @@ class BenchRun:
         return [line for line in self.log.splitlines() if line.startswith("Error") or line.rstrip().endswith("failed!")]
 
 
-def run_bench(bench, case, run_name, params=(), errors_allowed=False):
-    """Run bench/BENCH.sp on the stand-in tests/cases/CASE, with .param lines added before .end."""
+def check_include(deck, lines, file_name, expected, what):
+    """Every include of FILE_NAME, in whatever form, must be the one line EXPECTED."""
+    found = [line for line in lines if (match := INCLUDE.match(line)) and Path(match.group(1)).name == file_name]
+    if found != [expected]:
+        raise AssertionError(f"{deck} does not include {what} exactly once as '{expected}': {found}")
+
+
+def run_bench(bench, case, run_name, params=(), errors_allowed=False, stops_early=False):
+    """Run bench/BENCH.sp on the stand-in tests/cases/CASE, with .param lines added before .end.
+
+    With stops_early the stand-in aborts the transient, so ngspice may report errors and a failed status.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise AssertionError("ngspice not found on PATH")
@@ -52,14 +65,16 @@ def run_bench(bench, case, run_name, params=(), errors_allowed=False):
     if not stand_in.is_file():
         raise AssertionError(f"stand-in {stand_in} is missing")
 
-    # Deck with the stand-in in place of the cells
+    # Deck with the stand-in in place of the cells and the harness by its full path
+    # The run folder holds a copy of the deck, so the harness's relative include would not resolve there.
     lines = deck.read_text().splitlines()
-    if lines.count(CELLS_LINE) != 1:
-        raise AssertionError(f"{deck} does not include the cells exactly once as '{CELLS_LINE}'")
+    check_include(deck, lines, "giabo.spice", CELLS_LINE, "the cells")
+    check_include(deck, lines, "harness.sp", HARNESS_LINE, "the harness")
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
         raise AssertionError(f"{deck} has no .end line")
     lines[lines.index(CELLS_LINE)] = f".include {stand_in}"
+    lines[lines.index(HARNESS_LINE)] = f".include {HARNESS}"
     lines[ends[-1]:ends[-1]] = [f".param {param}" for param in params]
 
     # Run folder
@@ -81,11 +96,13 @@ def run_bench(bench, case, run_name, params=(), errors_allowed=False):
     run = BenchRun(folder, result.returncode, result.stdout)
 
     # A dead or garbled stand-in may make the bench's own arithmetic fail, but the run must finish.
-    if run.returncode != 0:
+    if run.returncode != 0 and not stops_early:
         raise AssertionError(f"ngspice exited with status {run.returncode} in {folder}")
     if "No. of Data Rows" not in run.log:
         raise AssertionError(f"no transient ran in {folder}")
-    if run.errors() and not errors_allowed:
+    if stops_early and "simulation(s) aborted" not in run.log:
+        raise AssertionError(f"the transient in {folder} was meant to stop early and did not")
+    if run.errors() and not (errors_allowed or stops_early):
         raise AssertionError(f"ngspice reported errors in {folder}: {run.errors()[:3]}")
     return run
 
@@ -111,27 +128,58 @@ class BenchTestCase(unittest.TestCase):
 class MainBench(BenchTestCase):
     sourced = [20.1, 20.3, 19.8, 20.5]
     sunk = [19.6, 20.9]
-    figures = ("iout_ua", "iq_ua", "istart_ua")
+    figures = ("iout_ua", "iq_ua", "istart_ua", "spread_pct")
+    parameters = ("iout1", "iout2", "iout3", "iout4", "iout5", "iout6")
+
+    # IP1 largest and IP4 smallest, and the other way round once reflected about 20 uA
+    firsts = [21.3, 20.3, 19.8, 19.2, 19.6, 20.9]
+
+    @classmethod
+    def outputs(cls, values):
+        return " ".join(f"{name}={value:.6g}u" for name, value in zip(cls.parameters, values))
 
     @classmethod
     def setUpClass(cls):
-        cls.nominal = run_bench("main", "giabo_steady.spice", "nominal")
+        nominal = cls.sourced + cls.sunk
+        cls.spreads = {
+            "nominal": nominal,
+            "reflected": [40 - value for value in nominal],
+            "first": cls.firsts,
+            "first_reflected": [40 - value for value in cls.firsts],
+        }
+        cls.runs = {
+            name: run_bench("main", "giabo_steady.spice", name, [cls.outputs(values)])
+            for name, values in cls.spreads.items()
+        }
+        cls.nominal = cls.runs["nominal"]
         cls.dead = run_bench("main", "giabo_steady.spice", "dead", [
             "iout1=0 iout2=0 iout3=0 iout4=0 iout5=0 iout6=0",
-            "iquiet=0.1u isense=0 iinject=0",
         ])
         cls.high = run_bench("main", "giabo_steady.spice", "high", ["iout3=45u"])
-        cls.unprobed = run_bench("main", "giabo_no_probe.spice", "unprobed", errors_allowed=True)
+        cls.low = run_bench("main", "giabo_steady.spice", "low", ["iout6=9u"])
+        cls.start_on_vdd = run_bench("main", "giabo_no_probe.spice", "start_on_vdd")
 
     def test_output_currents_in_order_and_sign(self):
-        self.assertFigures(self.nominal, "iout_ua", self.sourced + self.sunk, rel=1e-5)
+        for name, values in self.spreads.items():
+            with self.subTest(name=name):
+                self.assertFigures(self.runs[name], "iout_ua", values, rel=1e-5)
 
     def test_supply_current_less_sourced_outputs(self):
-        # quiescent 37 uA, plus 0.3 uA and 0.2 uA through the two start-up devices
-        self.assertFigures(self.nominal, "iq_ua", [37.5], abs_tol=1e-3)
+        # quiescent 37 uA from VDD and 0.43 uA of start-up current from VDDS
+        self.assertFigures(self.nominal, "iq_ua", [37.43], abs_tol=1e-3)
 
-    def test_startup_current_sums_both_devices(self):
-        self.assertFigures(self.nominal, "istart_ua", [0.5], abs_tol=1e-4)
+    def test_startup_current_from_vdds(self):
+        self.assertFigures(self.nominal, "istart_ua", [0.43], abs_tol=1e-4)
+
+    def test_startup_current_drawn_from_vdd_is_not_counted(self):
+        self.assertFigures(self.start_on_vdd, "istart_ua", [0.0], abs_tol=1e-6)
+        self.assertFigures(self.start_on_vdd, "iq_ua", [37.6], abs_tol=1e-3)
+
+    def test_spread_with_extremes_in_either_order(self):
+        for name, values in self.spreads.items():
+            with self.subTest(name=name):
+                expected = 100 * (max(values) - min(values)) / (sum(values) / len(values))
+                self.assertFigures(self.runs[name], "spread_pct", [expected], rel=1e-5)
 
     def test_dead_loop_gives_no_figure(self):
         self.assertNoFigure(self.dead, self.figures)
@@ -139,8 +187,8 @@ class MainBench(BenchTestCase):
     def test_output_above_range_gives_no_figure(self):
         self.assertNoFigure(self.high, self.figures)
 
-    def test_missing_startup_devices_give_no_startup_figure(self):
-        self.assertNoFigure(self.unprobed, ["istart_ua"])
+    def test_sunk_output_below_range_gives_no_figure(self):
+        self.assertNoFigure(self.low, self.figures)
 
 
 class SupplyBench(BenchTestCase):
@@ -307,8 +355,8 @@ class PdkickBench(BenchTestCase):
         return 1 + tail_kick * mean_decay(310e-6 - 215.5e-6, 320e-6 - 215.5e-6, self.tau)
 
     def test_power_down_supply_current(self):
-        # quiescent 1.3 uA and the leakage of IP1 to IP4 and ITEST, which the stand-in draws from VDD
-        expected = 1.3 + sum(self.pd[:4]) + self.pd[6]
+        # quiescent 1.3 uA from VDD, 0.2 uA from VDDS, and the leakage of IP1 to IP4 and ITEST from VDD
+        expected = 1.3 + 0.2 + sum(self.pd[:4]) + self.pd[6]
         self.assertFigures(self.nominal, "pd_iq_ua", [expected], abs_tol=1e-4)
 
     def test_power_down_output_currents(self):
@@ -370,6 +418,56 @@ class TestmuxBench(BenchTestCase):
         self.assertNoFigure(self.stopped, ["track_signed_pct", "track_pct", "disturb_pct"])
 
 
+class TesttrackBench(BenchTestCase):
+    # replica errors of IP1 and IN1 in the stand-in, selected in that order
+    tracks = [0.011, 0.019]
+    figures = ("track_signed_pct", "track_pct")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.nominal = run_bench("testtrack", "giabo_testtrack.spice", "nominal")
+        cls.first_swapped = run_bench("testtrack", "giabo_testtrack.spice", "first_swapped", ["flip1=-1"])
+        cls.second_swapped = run_bench("testtrack", "giabo_testtrack.spice", "second_swapped", ["flip5=-1"])
+        cls.low = run_bench("testtrack", "giabo_testtrack.spice", "low", ["final4=9u"])
+        cls.high = run_bench("testtrack", "giabo_testtrack.spice", "high", ["final5=41u"])
+        cls.stopped = run_bench("testtrack", "giabo_testtrack.spice", "stopped", ["stop3=140u"])
+        cls.late = run_bench("testtrack", "giabo_testtrack.spice", "late", ["start1=100u"], errors_allowed=True)
+        cls.short = run_bench("testtrack", "giabo_testtrack.spice", "short", ["halt=148u"], stops_early=True)
+
+    def check(self, run, flips):
+        signed = [100 * (flip * (1 + track) - 1) for flip, track in zip(flips, self.tracks)]
+        self.assertFigures(run, "track_signed_pct", signed, abs_tol=1e-4)
+        self.assertFigures(run, "track_pct", [abs(value) for value in signed], abs_tol=1e-4)
+
+    def test_tracking_of_ip1_then_in1(self):
+        self.check(self.nominal, [1, 1])
+
+    def test_swapped_replica_of_ip1(self):
+        self.check(self.first_swapped, [-1, 1])
+
+    def test_swapped_replica_of_in1(self):
+        self.check(self.second_swapped, [1, -1])
+
+    def test_output_below_range_gives_no_figure(self):
+        self.assertNoFigure(self.low, self.figures)
+
+    def test_sunk_output_above_range_gives_no_figure(self):
+        self.assertNoFigure(self.high, self.figures)
+
+    def test_output_dead_at_the_end_gives_no_figure(self):
+        self.assertNoFigure(self.stopped, self.figures)
+
+    def test_ip1_dead_over_its_window_gives_no_figure_for_it(self):
+        # IN1's figure may still be printed, since every output is live at the end
+        for name in self.figures:
+            with self.subTest(name=name):
+                self.assertIn(self.late.values(name), ([], [100 * self.tracks[1]]))
+
+    def test_run_stopped_before_the_end_gives_no_figure(self):
+        # every output is still live over what the run reached of the last window
+        self.assertNoFigure(self.short, self.figures)
+
+
 class MismatchBench(BenchTestCase):
     outputs = {"p1": 20.1, "p2": 20.3, "p3": 19.8, "p4": 20.5, "n1": 19.6, "n2": 20.9}
     pairs = [
@@ -377,6 +475,9 @@ class MismatchBench(BenchTestCase):
         ("p1", "n1"), ("p1", "n2"), ("p2", "n1"), ("p2", "n2"), ("p3", "n1"), ("p3", "n2"), ("p4", "n1"), ("p4", "n2"),
     ]
     parameter = {"p1": "iout1", "p2": "iout2", "p3": "iout3", "p4": "iout4", "n1": "iout5", "n2": "iout6"}
+    tails = [0.3, -0.5, 0.7, -0.9, 1.1, -1.3]
+    tau = 10e-6
+    supplies = (1.8, 1.62, 1.98)
 
     @classmethod
     def setUpClass(cls):
@@ -389,10 +490,17 @@ class MismatchBench(BenchTestCase):
         cls.low = run_bench("mismatch", "giabo_steady.spice", "low", ["iout2=9u"])
         cls.high = run_bench("mismatch", "giabo_steady.spice", "high", ["iout6=41u"])
 
-    def check_pairs(self, run, outputs):
+        # outputs settling from time zero, read at each supply
+        tails = " ".join(f"tail{index}={tail}" for index, tail in enumerate(cls.tails, 1))
+        cls.settling = {
+            vdd: run_bench("mismatch", "giabo_steady.spice", f"settling_vdd_{vdd}", [tails, f"tau={cls.tau}", f"vdd={vdd}"])
+            for vdd in cls.supplies
+        }
+
+    def check_pairs(self, run, outputs, abs_tol=2e-5):
         for first, second in self.pairs:
             a, b = outputs[first], outputs[second]
-            self.assertFigures(run, f"d_{first}_{second}", [200 * (a - b) / (a + b)], abs_tol=2e-5)
+            self.assertFigures(run, f"d_{first}_{second}", [200 * (a - b) / (a + b)], abs_tol=abs_tol)
 
     def test_pair_differences(self):
         self.check_pairs(self.nominal, self.outputs)
@@ -400,11 +508,34 @@ class MismatchBench(BenchTestCase):
     def test_pair_differences_in_the_other_order(self):
         self.check_pairs(self.reflected, self.reflected_outputs)
 
+    def test_pair_differences_over_the_last_window(self):
+        # Over 90 to 100 us the tails still move every pair difference by 3e-3 or more, well above the
+        # 2e-4 allowed here for the solver's error on moving currents.
+        settled = {
+            name: value * (1 + tail * mean_decay(140e-6, 150e-6, self.tau))
+            for (name, value), tail in zip(self.outputs.items(), self.tails)
+        }
+        self.check_pairs(self.settling[1.8], settled, abs_tol=2e-4)
+
+    def test_steady_outputs_have_no_settle_error(self):
+        self.assertFigures(self.nominal, "settle_pct", [0.0] * 6, abs_tol=1e-6)
+        self.assertFigures(self.reflected, "settle_pct", [0.0] * 6, abs_tol=1e-6)
+
+    def test_settle_error_50_us_after_the_ramp_crosses_the_lowest_supply(self):
+        for vdd, run in self.settling.items():
+            with self.subTest(vdd=vdd):
+                read = 1e-6 * 1.62 / vdd + 50e-6
+                expected = [
+                    100 * abs((1 + tail * math.exp(-read / self.tau)) / (1 + tail * mean_decay(140e-6, 150e-6, self.tau)) - 1)
+                    for tail in self.tails
+                ]
+                self.assertFigures(run, "settle_pct", expected, rel=5e-4)
+
     def test_output_below_range_gives_no_figure(self):
-        self.assertNoFigure(self.low, [f"d_{first}_{second}" for first, second in self.pairs])
+        self.assertNoFigure(self.low, [f"d_{first}_{second}" for first, second in self.pairs] + ["settle_pct"])
 
     def test_output_above_range_gives_no_figure(self):
-        self.assertNoFigure(self.high, [f"d_{first}_{second}" for first, second in self.pairs])
+        self.assertNoFigure(self.high, [f"d_{first}_{second}" for first, second in self.pairs] + ["settle_pct"])
 
 
 if __name__ == "__main__":

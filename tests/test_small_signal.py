@@ -8,7 +8,6 @@ KELVIN = 300.15
 LOAD = 1e3
 PIN_CAPACITANCE = 1e-12
 BAND = (10e3, 10e6)
-GM_RS_TYPICAL = 1.11941
 DEAD = "iout1=0 iout2=0 iout3=0 iout4=0 iout5=0 iout6=0"
 
 
@@ -34,7 +33,8 @@ class StabilityBench(BenchTestCase):
         cls.falling = run_bench("stability", "giabo_loop.spice", "falling", ["gain_dc=0.5 gain_hf=0.2"])
         cls.rising = run_bench("stability", "giabo_loop.spice", "rising", ["gain_dc=0.3 gain_hf=0.7"])
         cls.dead = run_bench("stability", "giabo_loop.spice", "dead", [DEAD, "icore=0"])
-        cls.core_high = run_bench("stability", "giabo_loop.spice", "core_high", ["icore=21u"])
+        cls.core_low = run_bench("stability", "giabo_loop.spice", "core_low", ["icore=3u"])
+        cls.core_high = run_bench("stability", "giabo_loop.spice", "core_high", ["icore=50u"])
         cls.low = run_bench("stability", "giabo_loop.spice", "low", ["iout3=9u"])
         cls.high = run_bench("stability", "giabo_loop.spice", "high", ["iout5=41u"])
         cls.moved = run_bench("stability", "giabo_loop.spice", "moved", ["shift=0.01"])
@@ -63,10 +63,16 @@ class StabilityBench(BenchTestCase):
     def test_operating_point_off_the_settled_state_gives_no_loop_gain(self):
         self.assertNoFigure(self.moved, ["loop_gain_db", "loop_gain_dc_db"])
 
-    def test_core_current_is_printed(self):
-        self.assertFigures(self.falling, "core_ua", [15.0], rel=1e-3)
+    def test_drop_across_rs_is_printed(self):
+        # four strips of 2.1 kOhm carrying icore
+        for run, icore in ((self.falling, 15e-6), (self.core_low, 3e-6), (self.core_high, 50e-6), (self.dead_core, 0)):
+            with self.subTest(run=run.folder.name):
+                self.assertFigures(run, "core_rs_mv", [1e3 * 4 * 2.1e3 * icore], abs_tol=1e-3)
 
-    def test_core_current_above_range_gives_no_loop_gain(self):
+    def test_drop_across_rs_below_range_gives_no_loop_gain(self):
+        self.assertNoFigure(self.core_low, ["loop_gain_db", "loop_gain_dc_db"])
+
+    def test_drop_across_rs_above_range_gives_no_loop_gain(self):
         self.assertNoFigure(self.core_high, ["loop_gain_db", "loop_gain_dc_db"])
 
     def test_dead_core_with_live_outputs_gives_no_loop_gain(self):
@@ -103,6 +109,30 @@ class NoiseBench(BenchTestCase):
         expected = [pin_noise_na(self.conductance(groups)) for groups in self.resistors]
         self.assertFigures(self.nominal, "inoise_na", expected, rel=1e-3)
 
+    def test_dead_output_gives_no_figure(self):
+        self.assertNoFigure(self.dead, ["inoise_na", "share_filter_pct", "share_rest_pct"])
+
+    def test_output_below_range_gives_no_figure(self):
+        self.assertNoFigure(self.low, ["inoise_na", "share_filter_pct", "share_rest_pct"])
+
+    def test_output_above_range_gives_no_figure(self):
+        self.assertNoFigure(self.high, ["inoise_na", "share_filter_pct", "share_rest_pct"])
+
+    def test_operating_point_off_the_settled_state_gives_no_figure(self):
+        self.assertNoFigure(self.moved, ["inoise_na", "share_filter_pct", "share_rest_pct"])
+
+
+class NoiseSharesBench(NoiseBench):
+    """The share table, which runs with the schematic's device names, on the same stand-in."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.nominal = run_bench("noise_shares", "giabo_noise.spice", "nominal")
+        cls.dead = run_bench("noise_shares", "giabo_noise.spice", "dead", ["iout2=0"])
+        cls.low = run_bench("noise_shares", "giabo_noise.spice", "low", ["iout3=9u"])
+        cls.high = run_bench("noise_shares", "giabo_noise.spice", "high", ["iout5=41u"])
+        cls.moved = run_bench("noise_shares", "giabo_noise.spice", "moved", ["shift=0.01"])
+
     def test_resistor_shares(self):
         for group in ("filter", "core_rs", "core_degeneration", "rest"):
             with self.subTest(group=group):
@@ -118,63 +148,6 @@ class NoiseBench(BenchTestCase):
         for name in ("sink_reference", "sink_feed"):
             with self.subTest(name=name):
                 self.assertFigures(self.nominal, f"share_{name}_pct", [0.0] * 2, abs_tol=1e-6)
-
-    def test_dead_output_gives_no_figure(self):
-        self.assertNoFigure(self.dead, ["inoise_na", "share_filter_pct", "share_rest_pct"])
-
-    def test_output_below_range_gives_no_figure(self):
-        self.assertNoFigure(self.low, ["inoise_na", "share_filter_pct", "share_rest_pct"])
-
-    def test_output_above_range_gives_no_figure(self):
-        self.assertNoFigure(self.high, ["inoise_na", "share_filter_pct", "share_rest_pct"])
-
-    def test_operating_point_off_the_settled_state_gives_no_figure(self):
-        self.assertNoFigure(self.moved, ["inoise_na", "share_filter_pct", "share_rest_pct"])
-
-
-class GmrsBench(BenchTestCase):
-    figures = ("gm_us", "rs_kohm", "gm_rs", "dev_pct")
-    width_over_length = 16
-    kp = 50e-6
-
-    @classmethod
-    def setUpClass(cls):
-        cls.above = run_bench("gmrs", "giabo_gmrs.spice", "above", ["iunit=10u rbody=2.2k rhead=100"])
-        cls.below = run_bench("gmrs", "giabo_gmrs.spice", "below", ["iunit=8u rbody=2k rhead=250"])
-        cls.dead = run_bench("gmrs", "giabo_gmrs.spice", "dead", [DEAD])
-        cls.low = run_bench("gmrs", "giabo_gmrs.spice", "low", ["iout6=9u"])
-        cls.high = run_bench("gmrs", "giabo_gmrs.spice", "high", ["iout2=41u"])
-        cls.unprobed = run_bench("gmrs", "giabo_gmrs_unprobed.spice", "unprobed", errors_allowed=True)
-        cls.no_rs_current = run_bench("gmrs", "giabo_gmrs.spice", "no_rs_current", ["irs=0"])
-
-    def check(self, run, unit_current, strip):
-        gm = math.sqrt(2 * self.kp * self.width_over_length * unit_current)
-        rs = 4 * strip
-        self.assertFigures(run, "gm_us", [1e6 * gm], rel=1e-5)
-        self.assertFigures(run, "rs_kohm", [1e-3 * rs], rel=1e-5)
-        self.assertFigures(run, "gm_rs", [gm * rs], rel=1e-5)
-        self.assertFigures(run, "dev_pct", [100 * (gm * rs / GM_RS_TYPICAL - 1)], abs_tol=1e-4)
-
-    def test_above_typical(self):
-        self.check(self.above, 10e-6, 2300)
-
-    def test_below_typical(self):
-        self.check(self.below, 8e-6, 2250)
-
-    def test_dead_outputs_give_no_figure(self):
-        self.assertNoFigure(self.dead, self.figures)
-
-    def test_output_below_range_gives_no_figure(self):
-        self.assertNoFigure(self.low, self.figures)
-
-    def test_output_above_range_gives_no_figure(self):
-        self.assertNoFigure(self.high, self.figures)
-
-    def test_missing_rs_probe_gives_no_figure(self):
-        self.assertNoFigure(self.unprobed, ["rs_kohm", "gm_rs", "dev_pct"])
-
-    def test_no_current_in_rs_gives_no_figure(self):
-        self.assertNoFigure(self.no_rs_current, ["rs_kohm", "gm_rs", "dev_pct"])
 
 
 if __name__ == "__main__":

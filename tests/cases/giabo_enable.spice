@@ -12,12 +12,7 @@
 .func settling(final, first, second, again)
 + {final*(time < 200u ? 1 + first*exp(-(time - 20u)/tau) : again*(1 + second*exp(-(time - 201u)/tau)))}
 
-.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
-xtop VDD VSS EN IP1 IP2 IP3 IP4 IN1 IN2 standin_top
-rtdo TDO VSS 1meg
-.ends giabo
-
-.subckt standin_top VDD VSS EN IP1 IP2 IP3 IP4 IN1 IN2
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = v(EN) > 0.9 ? settling(final1, first1, second1, again1) : 0
 bp2 VDD IP2 i = v(EN) > 0.9 ? settling(final2, first2, second2, again2) : 0
 bp3 VDD IP3 i = v(EN) > 0.9 ? settling(final3, first3, second3, again3) : 0
@@ -30,7 +25,9 @@ vfast fast VSS pwl(0 0 20.5u 0 20.501u 1.8 25.5u 1.8 25.501u 0 201.5u 0 201.501u
 
 xbank VDD VSS standin_bank
 xsink VDD VSS standin_sink
-.ends standin_top
+rgate VGN VSS 1meg
+rtdo TDO VSS 1meg
+.ends giabo_open
 
 * filtered gates 12 mV high and 5 mV low as the first bypass ends, 7 mV low and 9 mV high as the second ends
 .subckt standin_bank VDD VSS

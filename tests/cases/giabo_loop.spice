@@ -8,9 +8,10 @@
 
 * IP2 is off by shift at time zero only, where the operating points of the small-signal runs are taken.
 .param shift=0
+* Rs is four strips of 2.1 kOhm carrying icore, a drop of 126 mV at 15 uA.
 .param icore=15u
 
-.subckt giabo_open VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 ip1 VDD IP1 {iout1}
 bp2 VDD IP2 i = {iout2}*(time > 1u ? 1 : 1 + {shift})
 ip3 VDD IP3 {iout3}
@@ -31,20 +32,13 @@ chigh sense high 15.9p
 rhigh high VSS 1meg
 ghigh VSS VGN high VSS {1.1u*(gain_hf - gain_dc)}
 
-* unit and wide branches, icore each
-xpu vgp vgp VDD VDD standin_pfet
-iunit vgp VSS {icore}
+* wide branch through Rs
 xrs1 VDD rs1 standin_res
 xrs2 rs1 rs2 standin_res
 xrs3 rs2 rs3 standin_res
 xrs4 rs3 ns standin_res
 iwide ns VSS {icore}
 .ends standin_core
-
-.subckt standin_pfet D G S B
-msky130_fd_pr__pfet_01v8_lvt D G S B standin_pmos w=32u l=2u
-.model standin_pmos pmos level=1 vto=-0.4 kp=50u
-.ends standin_pfet
 
 .subckt standin_res P M
 rbody P mid 2k

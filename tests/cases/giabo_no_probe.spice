@@ -1,11 +1,6 @@
-* giabo stand-in: steady outputs with no start-up devices to probe
+* giabo stand-in: steady outputs, with the start-up current drawn from VDD instead of VDDS
 
-.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
-xtop VDD VSS IP1 IP2 IP3 IP4 IN1 IN2 standin_top
-rtdo TDO VSS 1meg
-.ends giabo
-
-.subckt standin_top VDD VSS IP1 IP2 IP3 IP4 IN1 IN2
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 ip1 VDD IP1 20u
 ip2 VDD IP2 20.2u
 ip3 VDD IP3 19.7u
@@ -13,4 +8,7 @@ ip4 VDD IP4 20.5u
 in1 IN1 VSS 19.4u
 in2 IN2 VSS 20.8u
 iquiet VDD VSS 37u
-.ends standin_top
+istart VDD VSS 0.6u
+rgate VGN VSS 1meg
+rtdo TDO VSS 1meg
+.ends giabo_open

@@ -10,12 +10,7 @@
 .param rfilter1=10k rcore1=40k rfilter2=20k rdegeneration3=10k rrest3=18k rrest4=5k
 .param rfilter5=12k rdegeneration5=12k rcore6=30k
 
-.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
-xtop VDD VSS IP1 IP2 IP3 IP4 IN1 IN2 standin_top
-rtdo TDO VSS 1meg
-.ends giabo
-
-.subckt standin_top VDD VSS IP1 IP2 IP3 IP4 IN1 IN2
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 ip1 VDD IP1 {iout1}
 bp2 VDD IP2 i = {iout2}*(time > 1u ? 1 : 1 + {shift})
 ip3 VDD IP3 {iout3}
@@ -36,7 +31,9 @@ rrest4 IP4 pin4 {rrest4}
 xbank VDD VSS IP1 IP2 pin1 pin2 standin_bank
 xsink VDD VSS IN1 pin5 standin_sink
 xcore VDD VSS IP1 IP3 IN1 IN2 pin1 pin3 pin5 pin6 standin_core
-.ends standin_top
+rgate VGN VSS 1meg noisy=0
+rtdo TDO VSS 1meg
+.ends giabo_open
 
 .subckt standin_bank VDD VSS IP1 IP2 PIN1 PIN2
 xrf1 IP1 PIN1 standin_res value={rfilter1}

@@ -10,7 +10,7 @@
 .param tail_kick1=-0.25 tail_kick2=0.35 tail_kick3=-0.45 tail_kick4=0.55 tail_kick5=-0.65 tail_kick6=0.75
 .param before1=1 before2=1 before3=1 before4=1 before5=1 before6=1
 .param restart1=1 restart2=1 restart3=1 restart4=1 restart5=1 restart6=1
-.param quiet=60u quiet_pd=1.3u tau=20u
+.param quiet=60u quiet_pd=1.3u start=0.4u start_pd=0.2u tau=20u
 
 .func output(final, pd, kick, tail_pd, tail_kick, before, restart)
 + {time < 65.5u ? final*before
@@ -19,7 +19,7 @@
 + : time < 215.5u ? kick
 + : final*restart*(1 + tail_kick*exp(-(time - 215.5u)/tau))}
 
-.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = output(final1, pd1, kick1, tail_pd1, tail_kick1, before1, restart1)
 bp2 VDD IP2 i = output(final2, pd2, kick2, tail_pd2, tail_kick2, before2, restart2)
 bp3 VDD IP3 i = output(final3, pd3, kick3, tail_pd3, tail_kick3, before3, restart3)
@@ -30,5 +30,10 @@ bn2 IN2 VSS i = output(final6, pd6, kick6, tail_pd6, tail_kick6, before6, restar
 * test pin, which leaks pd7 in power-down and kick7 while KICK is set, and quiescent current, both from VDD
 btest VDD ITEST i = (time >= 65.5u) && (time < 115.5u) ? pd7 : (time >= 185.5u) && (time < 215.5u) ? kick7 : 0
 bquiet VDD VSS i = (time >= 65.5u) && (time < 115.5u) ? quiet_pd : quiet
+
+* start-up supply, which the supply current must include
+bstart VDDS VSS i = (time >= 65.5u) && (time < 115.5u) ? start_pd : start
+
+rgate VGN VSS 1meg
 rtdo TDO VSS 1meg
-.ends giabo
+.ends giabo_open

@@ -5,12 +5,7 @@
 .param tail1=0.3 tail2=-0.5 tail3=0.7 tail4=-0.9 tail5=1.1 tail6=-1.3
 .param tau=30u
 
-.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
-xtop VDD VSS IP1 IP2 IP3 IP4 IN1 IN2 standin_top
-rtdo TDO VSS 1meg
-.ends giabo
-
-.subckt standin_top VDD VSS IP1 IP2 IP3 IP4 IN1 IN2
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = {final1}*(1 + {tail1}*exp(-time/{tau}))
 bp2 VDD IP2 i = {final2}*(1 + {tail2}*exp(-time/{tau}))
 bp3 VDD IP3 i = {final3}*(1 + {tail3}*exp(-time/{tau}))
@@ -24,7 +19,9 @@ vfast fast VSS pwl(0 0 2u 0 2.001u 1.8 4u 1.8 4.001u 0 10u 0 10.001u 1.8 14u 1.8
 xbank VDD VSS standin_bank
 xsink VDD VSS standin_sink
 xcore VDD VSS standin_core
-.ends standin_top
+rgate VGN VSS 1meg
+rtdo TDO VSS 1meg
+.ends giabo_open
 
 * filtered gates 50 mV and 20 mV from their final values at time zero
 .subckt standin_bank VDD VSS

@@ -21,7 +21,7 @@
 + + excursion(5, size) - excursion(6, size) + excursion(7, size))}
 .func selected(k) {u(time - edge(k)) - u(time - edge(k + 1))}
 
-.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = disturbed(final1, size1, stop1)
 bp2 VDD IP2 i = disturbed(final2, size2, stop2)
 bp3 VDD IP3 i = disturbed(final3, size3, stop3)
@@ -31,5 +31,6 @@ bn2 IN2 VSS i = disturbed(final6, size6, stop6)
 btest VDD ITEST i = selected(1)*final1*(1 + track1) + selected(2)*final2*(1 + track2)
 + + selected(3)*final3*(1 + track3) + selected(4)*final4*(1 + track4)
 + - selected(5)*final5*(1 + track5) - selected(6)*final6*(1 + track6)
+rgate VGN VSS 1meg
 rtdo TDO VSS 1meg
-.ends giabo
+.ends giabo_open

@@ -1,0 +1,42 @@
+* giabo bench harness: the block, its input pins and the next stages on its outputs
+* The deck drives vdd, en_d, trst_d, tck_d, tdi_d and tld_d.
+
+* inputs through 1 kOhm
+ren en_d en 1k
+rtrst trst_d trst 1k
+rtck tck_d tck 1k
+rtdi tdi_d tdi 1k
+rtld tld_d tld 1k
+
+* start-up devices fed through vstart, so that their current is read on its own
+vstart vdd vdds 0
+xdut vdd vdds vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest vgn vgni giabo_open
+
+* Tian probe at the core's break, where the top level joins VGN and VGNI
+* It carries no drive unless the stability bench sets an ac magnitude, so elsewhere it is the join.
+vtian vgn vgni dc 0 ac 0
+itian 0 vgn dc 0 ac 0
+
+* next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
+vl1 l1 0 0.7
+vl2 l2 0 0.7
+vl3 l3 0 0.7
+vl4 l4 0 0.7
+vl5 l5 0 0.7
+vl6 l6 0 0.7
+vl7 l7 0 0.7
+rl1 ip1 l1 1k noisy=0
+rl2 ip2 l2 1k noisy=0
+rl3 ip3 l3 1k noisy=0
+rl4 ip4 l4 1k noisy=0
+rl5 in1 l5 1k noisy=0
+rl6 in2 l6 1k noisy=0
+rl7 itest l7 1k noisy=0
+cl1 ip1 0 1p
+cl2 ip2 0 1p
+cl3 ip3 0 1p
+cl4 ip4 0 1p
+cl5 in1 0 1p
+cl6 in2 0 1p
+cl7 itest 0 1p
+ctdo tdo 0 5f

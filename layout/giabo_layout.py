@@ -1,0 +1,800 @@
+"""Draw giabo_bank and giabo_core with klayout.db over the device cells of layout/devices.tcl."""
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+DEVICES = os.path.join("build", "layout", "devices")
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "tap": (65, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "diff": (65, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# cut, metal below, metal above, pad below, pad above
+VIAS = {
+    "via1": (0.15, "met1", "met2", 0.32, 0.32),
+    "via2": (0.20, "met2", "met3", 0.40, 0.50),
+    "via3": (0.20, "met3", "met4", 0.40, 0.50),
+}
+METALS = ["met1", "met2", "met3", "met4"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.devices = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, name, x1, y1, x2, y2):
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layer(LAYERS[name])).insert(shape)
+
+    def square(self, name, x, y, size):
+        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def hwire(self, name, x1, x2, y, width):
+        self.box(name, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, name, x, y1, y2, width):
+        self.box(name, x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, x, y, low, high):
+        for kind in ("via1", "via2", "via3")[METALS.index(low):METALS.index(high)]:
+            cut, below, above, pad_below, pad_above = VIAS[kind]
+            self.square(kind, x, y, cut)
+            self.square(below, x, y, pad_below)
+            self.square(above, x, y, pad_above)
+
+    def label(self, metal, x, y, text, size=0.3):
+        self.cell.shapes(self.layer(TEXT[metal])).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        shape = db.DBox(snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
+        self.cell.shapes(self.layer(PIN[metal])).insert(shape)
+
+    def device(self, name):
+        if name not in self.devices:
+            self.devices[name] = Device(self, name)
+        return self.devices[name]
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+
+
+class Device:
+    """A generator cell, copied in, with its metal features found by shape."""
+
+    def __init__(self, sheet, name):
+        source = db.Layout()
+        source.read(os.path.join(DEVICES, name + ".gds"))
+        self.sheet = sheet
+        self.cell = sheet.layout.create_cell(name)
+        self.cell.copy_tree(source.cell(name))
+        self.metal1 = self.shapes(source, name, "met1")
+        self.metal4 = self.shapes(source, name, "met4")
+        self.psdm = self.shapes(source, name, "psdm")
+        diff = self.shapes(source, name, "diff")
+        if diff:
+            left = min(b.left for b in diff)
+            right = max(b.right for b in diff)
+        else:
+            left = right = 0
+        tall = [b for b in self.metal1 if b.height() > b.width()]
+        self.columns = sorted((b for b in tall if left <= b.center().x <= right), key=lambda b: b.center().x)
+        self.ring = [b for b in tall if not left <= b.center().x <= right]
+        self.pads = sorted((b for b in self.metal1 if b.width() >= b.height()), key=lambda b: (b.center().y, b.center().x))
+
+    @staticmethod
+    def shapes(source, name, layer):
+        index = source.find_layer(*LAYERS[layer])
+        if index is None:
+            return []
+        region = db.Region(source.cell(name).begin_shapes_rec(index)).merged()
+        return [box.to_dtype(source.dbu) for box in (polygon.bbox() for polygon in region.each())]
+
+    def place(self, x, y, rotation=0):
+        trans = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
+        self.sheet.cell.insert(db.DCellInstArray(self.cell.cell_index(), trans))
+        return Placed(self, trans)
+
+
+class Placed:
+    def __init__(self, device, trans):
+        self.device = device
+        self.trans = trans
+        self.columns = [trans * b for b in device.columns]
+        self.ring = [trans * b for b in device.ring]
+        self.pads = [trans * b for b in device.pads]
+        self.metal1 = [trans * b for b in device.metal1]
+        self.metal4 = [trans * b for b in device.metal4]
+        self.psdm = [trans * b for b in device.psdm]
+
+
+# giabo_bank
+
+BANK_ORDER = "ABCDRPRDCBA"
+BANK_UNITS = {
+    # mirror drain, mirror gate, cascode gate, cascode drain
+    "A": ("c1", "vpf", "VCP", "IP1"),
+    "B": ("c2", "vpf", "VCP", "IP2"),
+    "C": ("c3", "vpf", "VCP", "IP3"),
+    "D": ("c4", "vpf", "VCP", "IP4"),
+    "R": ("crp", "vpf", "vcpr", "RP"),
+    "P": ("prc", "VPR", "VCP", "VPR"),
+}
+BANK_BUSES = ["VCP", "vcpr", "VPR", "RP", "IP1", "IP2", "IP3", "IP4", "vpf", "VDD", "VSS"]
+BANK_PINS = ["VDD", "VSS", "VCP", "VPR", "RP", "IP1", "IP2", "IP3", "IP4"]
+
+
+def well_tap(sheet, left, right, y):
+    sheet.box("tap", left, y - 0.265, right, y + 0.265)
+    sheet.box("nsdm", left - 0.125, y - 0.39, right + 0.125, y + 0.39)
+    sheet.box("li", left + 0.04, y - 0.165, right - 0.04, y + 0.165)
+    count = int((right - left - 0.3) / 0.34)
+    start = (left + right) / 2 - (count - 1) * 0.34 / 2
+    for k in range(count):
+        sheet.square("licon", start + k * 0.34, y, 0.17)
+
+
+def draw_bank(sheet):
+    pair = sheet.device("bank_mirror_pair")
+    end = sheet.device("bank_mirror_end")
+    cascode = sheet.device("bank_cascode_pair")
+
+    left_edge, right_edge = 0.0, 285.0
+    x0 = 30.0
+    pitch = pair.columns[2].center().x - pair.columns[0].center().x
+    half = pitch / 2
+    end_offset = half + end.columns[1].center().x
+
+    # mirror row
+    units = [pair.place(x0 + k * pitch, 0) for k in range(len(BANK_ORDER))]
+    ends = [end.place(x0 - end_offset, 0), end.place(x0 + (len(BANK_ORDER) - 1) * pitch + end_offset, 0)]
+    row_bottom = units[0].columns[0].bottom
+    pad_top = units[0].pads[0].top
+    sources = [units[0].columns[0]] + [u.columns[2] for u in units]
+    sources += [ends[0].columns[0], ends[1].columns[1]]
+
+    # mirror gates
+    y_vpf = pad_top + 1.2
+    y_vpr = y_vpf + 1.4
+    for unit, key in zip(units, BANK_ORDER):
+        gate = BANK_UNITS[key][1]
+        y_bus = y_vpr if gate == "VPR" else y_vpf
+        for pad in unit.pads:
+            x = pad.center().x
+            sheet.box("met1", x - 0.3, pad.bottom, x + 0.3, y_bus + 0.16)
+            sheet.via(x, y_bus, "met1", "met2")
+    first_gate = units[0].pads[0].center().x
+    p_gates = [p.center().x for u, k in zip(units, BANK_ORDER) if k == "P" for p in u.pads]
+    sheet.hwire("met2", first_gate - 0.4, right_edge - 1.3, y_vpf, 0.8)
+    sheet.hwire("met2", left_edge + 1.3, max(p_gates) + 0.4, y_vpr, 0.8)
+
+    # dummy gates tied to their outer diffusion
+    for dummy, outer in ((ends[0], ends[0].columns[0]), (ends[1], ends[1].columns[1])):
+        pad = dummy.pads[0]
+        if outer.center().x < pad.center().x:
+            sheet.box("met1", outer.left, outer.top - 0.2, pad.left + 0.5, pad.top)
+        else:
+            sheet.box("met1", pad.right - 0.5, outer.top - 0.2, outer.right, pad.top)
+
+    # n-well tap between the rows, reached by the source columns
+    y_tap = row_bottom - 1.45
+    tap_left = min(s.left for s in sources) - 0.6
+    tap_right = max(s.right for s in sources) + 0.6
+    well_tap(sheet, tap_left, tap_right, y_tap)
+
+    # sources to the tap and to VDD
+    y_vdd = y_tap - 1.3
+    for source in sources:
+        x = source.center().x
+        sheet.box("met1", source.left, y_vdd - 0.2, source.right, source.bottom)
+        sheet.square("mcon", x, y_tap, 0.17)
+        sheet.via(x, y_vdd, "met1", "met3")
+    sheet.hwire("met3", left_edge + 2.5, tap_right, y_vdd, 0.8)
+
+    # Both halves of a device join on met2 tracks between the rows, so that
+    # each mirror drain is one net as in the schematic.
+    tracks = {}
+    for key in BANK_ORDER:
+        net = BANK_UNITS[key][0]
+        if net not in tracks and BANK_ORDER.count(key) > 1:
+            tracks[net] = y_vdd - 1.0 - 0.6 * len(tracks)
+    for net, y in tracks.items():
+        drains = [u.columns[1].center().x for u, k in zip(units, BANK_ORDER) if BANK_UNITS[k][0] == net]
+        sheet.hwire("met2", min(drains) - 0.16, max(drains) + 0.16, y, 0.3)
+        for x in drains:
+            sheet.via(x, y, "met1", "met2")
+
+    # cascode row, each pair under its mirror pair
+    cascode_top = y_vdd - 1.6 - 0.6 * len(tracks)
+    yc = cascode_top - cascode.columns[0].top
+    stacks = [cascode.place(u.columns[1].center().x, yc) for u in units]
+    dummies = [cascode.place(x0 - pitch, yc), cascode.place(x0 + len(BANK_ORDER) * pitch, yc)]
+    for unit, stack in zip(units, stacks):
+        drain = unit.columns[1]
+        sheet.box("met1", drain.left, stack.columns[1].top, drain.right, drain.bottom)
+    for dummy, mirror in zip(dummies, (ends[0].columns[0], ends[1].columns[1])):
+        sheet.box("met1", mirror.left, dummy.columns[1].top, mirror.right, mirror.bottom)
+        bottom = min(p.bottom for p in dummy.pads)
+        sheet.box("met1", dummy.columns[0].left, bottom, dummy.columns[2].right, dummy.columns[0].bottom)
+
+    # buses under the cascodes
+    gate_bottom = min(p.bottom for p in stacks[0].pads)
+    bus = {}
+    for k, name in enumerate(BANK_BUSES):
+        bus[name] = gate_bottom - 1.2 - 1.6 * k
+        sheet.hwire("met3", left_edge + 0.5, right_edge - 0.5, bus[name], 0.8)
+
+    # cascode gates and drains
+    for stack, key in zip(stacks, BANK_ORDER):
+        gate, drain = BANK_UNITS[key][2:]
+        pads = stack.pads
+        x = stack.columns[1].center().x
+        sheet.box("met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+        sheet.box("met1", x - 0.2, bus[gate], x + 0.2, pads[0].bottom)
+        sheet.via(x, bus[gate], "met1", "met3")
+        for column in (stack.columns[0], stack.columns[2]):
+            cx = column.center().x
+            sheet.via(cx, yc, "met1", "met2")
+            sheet.vwire("met2", cx, bus[drain], yc, 0.3)
+            sheet.via(cx, bus[drain], "met2", "met3")
+
+    # The cascodes are too tall for the tap above them alone (LU.3), so a second tap runs below their gates.
+    y_low_tap = gate_bottom - 0.9
+    well_tap(sheet, dummies[0].columns[0].left, dummies[1].columns[2].right, y_low_tap)
+
+    # n-well over both rows
+    well_left = dummies[0].trans.disp.x - 2.0
+    well_right = dummies[1].trans.disp.x + 2.0
+    well_bottom = y_low_tap - 0.7
+    sheet.box("nwell", well_left, well_bottom, well_right, units[0].pads[0].top + 0.07)
+
+    # row ends: VPR, VDD and vpf down to the buses
+    sheet.vwire("met2", left_edge + 1.5, bus["VPR"], y_vpr + 0.4, 0.4)
+    sheet.via(left_edge + 1.5, bus["VPR"], "met2", "met3")
+    sheet.vwire("met2", left_edge + 3.0, bus["VDD"], y_vdd, 0.4)
+    sheet.via(left_edge + 3.0, y_vdd, "met2", "met3")
+    sheet.via(left_edge + 3.0, bus["VDD"], "met2", "met3")
+    sheet.vwire("met2", right_edge - 1.5, bus["vpf"], y_vpf + 0.4, 0.4)
+    sheet.via(right_edge - 1.5, bus["vpf"], "met2", "met3")
+
+    for name in BANK_PINS:
+        sheet.label("met3", left_edge + 1.0, bus[name], name)
+
+    draw_bank_lower(sheet, bus, x0, pitch, bus["VSS"] - 4.5)
+
+
+def route(sheet, column, y_via, x_lane, y_target):
+    """Column up on met1, over on met2 to its lane, then up or down to a met3 line."""
+    x = column.center().x
+    if y_via > column.top:
+        sheet.box("met1", column.left, column.top - 0.1, column.right, y_via)
+    sheet.via(x, y_via, "met1", "met2")
+    if abs(x_lane - x) > 1e-6:
+        sheet.hwire("met2", min(x, x_lane) - 0.15, max(x, x_lane) + 0.15, y_via, 0.3)
+    sheet.vwire("met2", x_lane, min(y_via, y_target), max(y_via, y_target), 0.3)
+    sheet.via(x_lane, y_target, "met2", "met3")
+
+
+def gate_pin(sheet, placed, y_pin):
+    """Join the gate pads at the bottom and run a met2 stub down to the pin row."""
+    pads = [p for p in placed.pads if p.center().y < placed.trans.disp.y]
+    left = min(p.left for p in pads)
+    right = max(p.right for p in pads)
+    sheet.box("met1", left, pads[0].bottom, right, pads[0].top)
+    x = (left + right) / 2
+    y_via = pads[0].bottom - 0.9
+    sheet.box("met1", x - 0.16, y_via - 0.16, x + 0.16, pads[0].bottom)
+    sheet.via(x, y_via, "met1", "met2")
+    sheet.vwire("met2", x, y_pin, y_via, 0.3)
+    return x
+
+
+def ring_tie(sheet, placed, x_lane, y_target):
+    ring = placed.ring[0]
+    x = ring.center().x
+    y = ring.center().y - 1.0 if ring.height() > 3 else ring.center().y
+    sheet.via(x, y, "met1", "met2")
+    sheet.hwire("met2", min(x, x_lane) - 0.15, max(x, x_lane) + 0.15, y, 0.3)
+    sheet.vwire("met2", x_lane, y, y_target, 0.3)
+    sheet.via(x_lane, y_target, "met2", "met3")
+
+
+def strip_pads(placed):
+    """Both end pads of a vertical resistor strip, the upper one first."""
+    upper, lower = sorted(placed.metal1, key=lambda b: -b.center().y)
+    return upper, lower
+
+
+def draw_bank_lower(sheet, bus, x0, pitch, top):
+    feed = sheet.device("bank_feed")
+    feed_cascode = sheet.device("bank_feed_cascode")
+    bypass_n = sheet.device("bank_bypass_n")
+    bypass_p = sheet.device("bank_bypass_p")
+    pullup = sheet.device("bank_pullup")
+    filter_strip = sheet.device("bank_filter_strip")
+    replica_strip = sheet.device("bank_replica_strip")
+    feed_strip = sheet.device("bank_feed_strip")
+    filter_cap = sheet.device("bank_filter_cap")
+    replica_cap = sheet.device("bank_replica_cap")
+
+    y_pin = top - 84.0
+    local = {"nf": bus["VSS"] - 1.4, "nfs": bus["VSS"] - 2.4}
+    pins = {}
+
+    # Lower devices sit in the gaps between cascode pairs, so that their
+    # met2 risers miss the cascode drain risers above.
+    gap = [x0 + k * pitch for k in range(12)]
+
+    # feed, first gap
+    xnf = feed.place(gap[0] + 7.0, top - 2.9)
+    xnfc = feed_cascode.place(gap[0] + 15.0, top - 2.9)
+    c = xnf.columns
+    route(sheet, c[0], c[0].top + 0.5, c[0].center().x, local["nfs"])
+    route(sheet, c[1], c[1].top + 1.2, c[1].center().x, local["nf"])
+    route(sheet, c[2], c[2].top + 0.5, c[2].center().x, local["nfs"])
+    c = xnfc.columns
+    route(sheet, c[0], c[0].top + 0.5, c[0].center().x, local["nf"])
+    route(sheet, c[1], c[1].top + 1.2, c[1].center().x, bus["VPR"])
+    route(sheet, c[2], c[2].top + 0.5, c[2].center().x, local["nf"])
+    sheet.hwire("met3", xnf.columns[1].center().x - 0.3, xnfc.columns[2].center().x + 0.3, local["nf"], 0.5)
+    ring_tie(sheet, xnf, xnf.ring[0].center().x - 1.2, bus["VSS"])
+    ring_tie(sheet, xnfc, xnfc.ring[0].center().x - 1.2, bus["VSS"])
+    pins["VGN"] = gate_pin(sheet, xnf, y_pin)
+    pins["VCN"] = gate_pin(sheet, xnfc, y_pin)
+
+    # bypass switch, second gap
+    xbp = [bypass_p.place(gap[1] + 6.0 + 4.0 * k, top - 3.0) for k in range(2)]
+    xbn = bypass_n.place(gap[1] + 15.0, top - 2.9)
+    for device in xbp + [xbn]:
+        c = device.columns
+        route(sheet, c[0], c[0].top + 0.5, c[0].center().x - 0.9, bus["VPR"])
+        route(sheet, c[1], c[1].top + 1.2, c[1].center().x, bus["vpf"])
+    ring_tie(sheet, xbp[0], xbp[0].ring[0].center().x - 1.0, bus["VDD"])
+    ring_tie(sheet, xbp[1], xbp[1].ring[0].center().x - 1.0, bus["VDD"])
+    ring_tie(sheet, xbn, xbn.ring[0].center().x - 1.0, bus["VSS"])
+    lanes = [gate_pin(sheet, d, y_pin + 1.0) for d in xbp]
+    sheet.hwire("met2", lanes[0] - 0.15, lanes[1] + 0.15, y_pin + 1.0, 0.3)
+    sheet.vwire("met2", lanes[0], y_pin, y_pin + 1.0, 0.3)
+    pins["FAST_B"] = lanes[0]
+    pins["FAST"] = gate_pin(sheet, xbn, y_pin)
+
+    # pull-ups and the feed resistor, third gap
+    pulls = [pullup.place(gap[2] + 5.0 + 5.0 * k, top - 1.5) for k in range(2)]
+    for device, pin in zip(pulls, ("OFF_B", "KICK_B")):
+        source, drain = device.columns
+        ring = device.ring[0]
+        sheet.box("met1", ring.left, source.bottom, source.right, source.top)
+        route(sheet, drain, drain.top + 0.8, drain.center().x, bus["VPR"])
+        ring_tie(sheet, device, ring.center().x - 1.0, bus["VDD"])
+        pins[pin] = gate_pin(sheet, device, y_pin)
+    strips = []
+    for k in range(3):
+        strips.append(feed_strip.place(gap[2] + 16.0 + 1.27 * k, top - 0.5 - 17.28))
+    ends = [strip_pads(s) for s in strips]
+    for upper, lower in (ends[0], ends[2]):
+        sheet.box("met1", upper.left, lower.bottom, upper.right, upper.top)
+
+    # The wide strips leave too narrow a gap in their implant, so one implant covers the group.
+    first, last = strips[0].psdm[0], strips[-1].psdm[0]
+    sheet.box("psdm", first.left, first.bottom, last.right, last.top)
+    sheet.box("met1", ends[0][1].left, ends[0][1].bottom, ends[2][1].right, ends[0][1].bottom + 0.6)
+    route(sheet, ends[1][0], ends[1][0].top - 0.3, ends[1][0].center().x, local["nfs"])
+    route(sheet, ends[0][0], ends[0][0].top - 0.3, ends[0][0].center().x, bus["VSS"])
+    sheet.hwire("met3", xnf.columns[0].center().x - 0.3, ends[1][0].center().x + 0.3, local["nfs"], 0.5)
+
+    # filter strips, fourth gap: VPR, ten in series, vpf, a dummy at each end
+    strips = [filter_strip.place(gap[3] + 3.5 + 1.27 * k, top - 16.18) for k in range(12)]
+    ends = [strip_pads(s) for s in strips]
+    for k in (0, 11):
+        upper, lower = ends[k]
+        sheet.box("met1", upper.left, lower.bottom, upper.right, upper.top)
+        route(sheet, upper, upper.top - 0.3, upper.center().x, bus["VSS"])
+    for k in range(1, 10):
+        side = 1 if k % 2 else 0
+        a, b = ends[k][side], ends[k + 1][side]
+        sheet.box("met1", a.left, a.bottom, b.right, a.top)
+    route(sheet, ends[1][0], ends[1][0].top - 0.3, ends[1][0].center().x, bus["VPR"])
+    route(sheet, ends[10][0], ends[10][0].top - 0.3, ends[10][0].center().x, bus["vpf"])
+
+    # replica cascode line strips, lying under the filter MIM: VCP, four in series, vcpr
+    base = y_pin + 8.0
+    strips = [replica_strip.place(gap[4] + 4.0 + 52.05, base + 1.27 * k, 90) for k in range(6)]
+    ends = []
+    for s in strips:
+        pads = sorted(s.metal1, key=lambda b: b.center().x)
+        ends.append((pads[0], pads[1]))
+    for k in (0, 5):
+        left, right = ends[k]
+        sheet.box("met1", left.left, left.bottom, right.right, left.top)
+    for k, side in ((1, 1), (2, 0), (3, 1)):
+        a, b = ends[k][side], ends[k + 1][side]
+        sheet.box("met1", a.left, a.bottom, a.right, b.top)
+    risers = {5: ("VSS", 1.0), 4: ("vcpr", 2.5), 1: ("VCP", 4.0), 0: ("VSS", 5.5)}
+    for k, (net, offset) in risers.items():
+        pad = ends[k][0]
+        x, y = pad.center().x, pad.center().y
+        sheet.via(x, y, "met1", "met2")
+        sheet.hwire("met2", x - 0.15, x + offset + 0.15, y, 0.3)
+        sheet.vwire("met2", x + offset, y, bus[net], 0.3)
+        sheet.via(x + offset, bus[net], "met2", "met3")
+
+    # MIM: the replica line's two units, then the filter's 3 by 3
+    # The bottom plates of a column are joined on met3, since separate plates need 1.2 um apart.
+    x_cap = gap[6] - 8.0
+    units = [replica_cap.place(x_cap, top - 11.2 - 23.0 * k) for k in range(2)]
+    x_cap = gap[7] - 2.0
+    columns = [[filter_cap.place(x_cap + 28.56 * i, top - 13.55 - 27.6 * j) for j in range(3)] for i in range(3)]
+    for stack, net in ((units, "vcpr"), *((col, "vpf") for col in columns)):
+        plates = [max(u.metal4, key=lambda b: b.area()) for u in stack]
+        strips = [min(u.metal4, key=lambda b: b.area()) for u in stack]
+        x = plates[0].center().x
+        outline = [u.trans * u.device.cell.dbbox() for u in stack]
+        for upper, lower in zip(outline, outline[1:]):
+            sheet.box("met3", upper.left, lower.top - 0.1, upper.right, upper.bottom + 0.1)
+        for upper, lower in zip(plates, plates[1:]):
+            sheet.box("met4", x - 3.0, lower.top - 0.1, x + 3.0, upper.bottom + 0.1)
+        for upper, lower in zip(strips, strips[1:]):
+            sheet.box("met4", upper.left, lower.top - 0.1, upper.right, upper.bottom + 0.1)
+        sheet.box("met4", x - 1.0, plates[0].top - 0.1, x + 1.0, bus[net] + 0.4)
+        for dx in (-0.6, 0.0, 0.6):
+            sheet.via(x + dx, bus[net], "met3", "met4")
+        strip = strips[0]
+        sheet.box("met4", strip.left, strip.top - 0.1, strip.right, bus["VDD"] + 0.25)
+        sheet.via(strip.center().x, bus["VDD"], "met3", "met4")
+
+    # labels staggered so that neighbours stay readable in the picture
+    for k, (name, x) in enumerate(sorted(pins.items(), key=lambda item: item[1])):
+        sheet.label("met2", x, y_pin + 0.2 + 4.0 * (k % 2), name)
+
+
+# giabo_core
+
+COLUMN_WIDTH = 0.29
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.8
+SPINE_WIDTH = 0.6
+SPINE_PITCH = 1.4
+DEVICE_GAP = 1.6
+
+CORE_PORTS = ["VDD", "VDDS", "VSS", "VGN", "VGNI", "VGP", "VCN", "VCQ",
+              "OFF", "OFF_B", "KICK", "KICK_B", "FAST", "FAST_B"]
+
+# start-up devices, one placement row between dashes: name, device cell, drain, gate, source, body
+CORE_STARTUP = """
+xw1 core_n0p5l20 sense VDDS w1 VSS
+xw2 core_n0p5l20 w1 VDDS w2 VSS
+xw3 core_n0p5l20 w2 VDDS w3 VSS
+xw4 core_n0p5l20 w3 VDDS w4 VSS
+xw5 core_n0p5l20 w4 VDDS w5 VSS
+xw6 core_n0p5l20 w5 VDDS VSS VSS
+---
+xi1 core_n0p5l2 VGP sense_b i1 VSS
+xi2 core_n0p5l0p5 i1 FAST i2 VSS
+xi3 core_n0p5l0p5 i2 OFF_B i3 VSS
+xi4 core_n0p5l0p5 i3 KICK_B VSS VSS
+xi5 core_n0p5l2 VCQ sense_b i5 VSS
+xi6 core_n0p5l0p5 i5 FAST i6 VSS
+xi7 core_n0p5l0p5 i6 OFF_B i7 VSS
+xi8 core_n0p5l0p5 i7 KICK_B VSS VSS
+xcv1n core_n0p42l1 sense_b sense VSS VSS
+xcv2n core_n0p42l1 cond sense_b VSS VSS
+xd1 core_n1p5l1 da da db VSS
+xd2 core_n1p5l1 db db VSS VSS
+xd3 core_n1p5l1 dc db VSS VSS
+xdo core_n0p42l1 dc OFF VSS VSS
+xdd core_n0p42l1 dc FAST_B VSS VSS
+xsdn core_n0p42l1 sd dc VSS VSS
+xtb1 core_n0p84l1 tr OFF_B ta VSS
+xtb2 core_n0p84l1 ta KICK_B VSS VSS
+xgb1 core_n0p84l1 go_b sd ga VSS
+xgb2 core_n0p84l1 ga cond VSS VSS
+xtrs core_n1l0p5 vt tr VSS VSS
+xfv1n core_n0p42l1 vtb vt VSS VSS
+xfv2n core_n0p42l1 FAST_B vtb VSS VSS
+xfv3n core_n0p84l1 FAST FAST_B VSS VSS
+---
+xse core_p0p84l1 ss FAST_B VDDS VDDS
+xss core_pl4l2 sense VGP ss VDDS
+xcv1p core_p0p42l1 sense_b sense VDDS VDDS
+xcv2p core_p0p84l1 cond sense_b VDDS VDDS
+xde1 core_p0p84l1 de1 FAST_B VDDS VDDS
+xdr core_pl2l2 da VGP de1 VDDS
+xde2 core_p0p84l1 de2 FAST_B VDDS VDDS
+xdh core_pl1l2 dc VGP de2 VDDS
+xsdp core_p0p42l1 sd dc VDDS VDDS
+xta1 core_p0p42l1 tr OFF_B VDDS VDDS
+xta2 core_p0p42l1 tr KICK_B VDDS VDDS
+xga1 core_p0p42l1 go_b sd VDDS VDDS
+xga2 core_p0p42l1 go_b cond VDDS VDDS
+xtg core_p0p84l1 tg go_b VDDS VDDS
+xtc core_pl1p5l2 vt VGP tg VDDS
+xtk core_p0p42l2 vt vtb VDDS VDDS
+xfv1p core_p1p26l1 vtb vt VDDS VDDS
+xfv2p core_p0p84l1 FAST_B vtb VDDS VDDS
+xfv3p core_p1p68l1 FAST FAST_B VDDS VDDS
+"""
+
+
+def on_grid(value):
+    """Via centres on 10 nm, so that cuts of odd half-width stay on the 5 nm grid."""
+    return round(value * 100) / 100
+
+
+def centred(sheet, name, x, y, width, height):
+    sheet.box(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+# via stacks, pads sized for the enclosure rules
+
+def via_m1m2(sheet, x, y):
+    centred(sheet, "met1", x, y, 0.29, 0.35)
+    centred(sheet, "via1", x, y, 0.15, 0.15)
+    centred(sheet, "met2", x, y, 0.29, 0.35)
+
+
+def via_m2m3(sheet, x, y):
+    centred(sheet, "met2", x, y, COLUMN_WIDTH, 0.4)
+    centred(sheet, "via2", x, y, 0.2, 0.2)
+    centred(sheet, "met3", x, y, 0.4, 0.4)
+
+
+def via_m3m4(sheet, x, y):
+    centred(sheet, "met3", x, y, 0.4, 0.4)
+    centred(sheet, "via3", x, y, 0.2, 0.2)
+    centred(sheet, "met4", x, y, 0.4, 0.4)
+
+
+def split_metal(device):
+    """Guard-ring top metal, and the rest of the first metal, of a device cell."""
+    top = max(box.top for box in device.metal1)
+    guard = [box for box in device.metal1 if box.top == top and box.width() > box.height()]
+    return guard[0], [box for box in device.metal1 if box not in guard]
+
+
+class Row:
+    """Devices left to right, each pin brought up on its own met2 or met4 column."""
+
+    def __init__(self, sheet, y):
+        self.sheet = sheet
+        self.y = y
+        self.x = 0.0
+        self.height = 0.0
+        self.columns = []
+
+    def place(self, device):
+        bbox = device.cell.dbbox()
+        dx = on_grid(self.x - bbox.left)
+        dy = on_grid(self.y - bbox.bottom)
+        device.place(dx, dy)
+        self.x += bbox.width() + DEVICE_GAP
+        self.height = max(self.height, bbox.height())
+        return dx, dy
+
+    def pin(self, net, x, y, column_x=None):
+        x, y = on_grid(x), on_grid(y)
+        column_x = x if column_x is None else on_grid(column_x)
+        via_m1m2(self.sheet, x, y)
+        if column_x != x:
+            self.sheet.box("met2", x, y - 0.175, column_x, y + 0.175)
+        self.columns.append((net, column_x, y, "met2"))
+
+    def guard(self, net, guard, dx, dy, right):
+        # The ring is reached just beyond the device, so its column never crowds the pins.
+        x = right + 0.4
+        self.sheet.box("met1", guard.right + dx - 0.1, guard.bottom + dy, x + 0.16, guard.top + dy)
+        self.pin(net, x, guard.center().y + dy)
+
+    def mos(self, device, nets):
+        """nets = (drain, gate, source, body); the strips alternate source and drain."""
+        drain, gate, source, body = nets
+        dx, dy = self.place(device)
+        guard, metal = split_metal(device)
+        strips = sorted((box for box in metal if box.height() > box.width()), key=lambda b: b.left)
+        pads = sorted((box for box in metal if box.width() >= box.height() and box.bottom > 0),
+                      key=lambda b: b.left)
+        # Below 1 um of strip pitch the gate column leaves no room, so both strips step outward.
+        step = 0.4 if strips[1].center().x - strips[0].center().x < 1.0 else 0.0
+        if step and len(strips) != 2:
+            raise ValueError(device.cell.name + ": short gates are drawn as single fingers only")
+
+        # gate pads joined above the strips
+        self.sheet.box("met1", pads[0].left + dx, pads[0].bottom + dy, pads[-1].right + dx, pads[0].top + dy)
+        self.pin(gate, pads[0].center().x + dx, pads[0].bottom + dy + 0.145)
+
+        for index, strip in enumerate(strips):
+            x = strip.center().x + dx
+            column = x + (step if index else -step)
+            self.pin(drain if index % 2 else source, x, strip.top + dy - 0.2, column_x=column)
+        self.guard(body, guard, dx, dy, device.cell.dbbox().right + dx)
+        return dx, dy
+
+    def resistor(self, device, strips, body):
+        """strips = [(top net, bottom net)] left to right; a bottom column runs up the gap."""
+        dx, dy = self.place(device)
+        guard, metal = split_metal(device)
+        tops = sorted((box for box in metal if box.bottom > 0), key=lambda b: b.left)
+        bottoms = sorted((box for box in metal if box.top < 0), key=lambda b: b.left)
+        pitch = tops[1].center().x - tops[0].center().x
+        for (top_net, bottom_net), top, bottom in zip(strips, tops, bottoms):
+            self.pin(top_net, top.center().x + dx, top.center().y + dy)
+            x = bottom.center().x + dx
+            self.pin(bottom_net, x, bottom.center().y + dy, column_x=x - pitch / 2)
+        self.guard(body, guard, dx, dy, device.cell.dbbox().right + dx)
+        return dx, dy
+
+    def capacitor(self, device, top_net, bottom_net):
+        """The top plate and the bottom plate's strap both rise on met4."""
+        dx, dy = self.place(device)
+        plates = sorted(device.metal4, key=lambda b: b.width())
+        for net, plate in ((top_net, plates[-1]), (bottom_net, plates[0])):
+            self.columns.append((net, on_grid(plate.center().x + dx), plate.top + dy, "met4"))
+        return dx, dy
+
+
+class Channel:
+    """One met3 track a net above its row."""
+
+    def __init__(self, row):
+        self.row = row
+        nets = sorted({net for net, _, _, _ in row.columns})
+        self.base = row.y + row.height + 2.0
+        self.tracks = {net: self.base + index * TRACK_PITCH for index, net in enumerate(nets)}
+        self.top = self.base + len(nets) * TRACK_PITCH + 2.0
+
+    def draw(self, spines):
+        sheet = self.row.sheet
+        extent = {}
+        for net, x, y, metal in self.row.columns:
+            track = self.tracks[net]
+            if metal == "met2":
+                sheet.box("met2", x - COLUMN_WIDTH / 2, y, x + COLUMN_WIDTH / 2, track + 0.2)
+                via_m2m3(sheet, x, track)
+            else:
+                sheet.box("met4", x - 0.2, y - 0.3, x + 0.2, track + 0.2)
+                via_m3m4(sheet, x, track)
+            low, high = extent.get(net, (x, x))
+            extent[net] = (min(low, x), max(high, x))
+
+        for net, (low, high) in extent.items():
+            if net in spines:
+                high = max(high, spines[net])
+                via_m3m4(sheet, spines[net], self.tracks[net])
+            high = max(high, low + 1.0)
+            y = self.tracks[net]
+            sheet.box("met3", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+            if net in CORE_PORTS:
+                sheet.label("met3", (low + high) / 2, y, net)
+
+
+def route_rows(sheet, rows):
+    """Channels for every row; nets found in more than one join on met4 spines at the right."""
+    channels = [Channel(row) for row in rows]
+    count = {}
+    for channel in channels:
+        for net in channel.tracks:
+            count[net] = count.get(net, 0) + 1
+    right = max(row.x for row in rows) + 2.0
+    shared = sorted(net for net in count if count[net] > 1)
+    spines = {net: right + index * SPINE_PITCH for index, net in enumerate(shared)}
+    for channel in channels:
+        channel.draw(spines)
+    for net, x in spines.items():
+        ys = [channel.tracks[net] for channel in channels if net in channel.tracks]
+        sheet.box("met4", x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+
+
+def draw_core(sheet):
+    startup = [[line.split()[1:] for line in block.strip().splitlines()]
+               for block in CORE_STARTUP.split("---")]
+    names = {"core_n4l2", "core_n4l1", "core_n1l0p5", "core_p1l0p5", "core_pu", "core_pw",
+             "core_pwc", "core_rs", "core_rd", "core_mim"}
+    names.update(line[0] for block in startup for line in block)
+    dev = {name: sheet.device(name) for name in sorted(names)}
+    rows = []
+
+    def next_row():
+        row = Row(sheet, Channel(rows[-1]).top if rows else 0.0)
+        rows.append(row)
+        return row
+
+    # NMOS pair ABBA with end dummies, its degeneration, cascode and kill devices
+    nmos = next_row()
+    nmos.resistor(dev["core_rd"], [("VSS", "VSS"), ("s1", "VSS"), ("s2", "VSS"), ("VSS", "VSS")], "VSS")
+    dummy = ("VSS", "VSS", "VSS", "VSS")
+    unit_a = ("VGN", "VGN", "s1", "VSS")
+    unit_b = ("d2", "VGNI", "s2", "VSS")
+    for nets in (dummy, unit_a, unit_b, unit_b, unit_a, dummy):
+        nmos.mos(dev["core_n4l2"], nets)
+    nmos.mos(dev["core_n4l1"], ("VGP", "VCN", "d2", "VSS"))
+    nmos.mos(dev["core_n1l0p5"], ("VGN", "OFF", "VSS", "VSS"))
+    nmos.mos(dev["core_n1l0p5"], ("VGN", "KICK", "VSS", "VSS"))
+
+    # Rs with end dummies, then the wide PMOS between the two halves of the unit
+    pmos = next_row()
+    pmos.resistor(dev["core_rs"], [("VDD", "VDD"), ("VDD", "rs1"), ("rs1", "rs2"),
+                                   ("rs2", "rs3"), ("rs3", "ns"), ("VDD", "VDD")], "VDD")
+    pmos.mos(dev["core_pu"], ("VGP", "VGP", "VDD", "VDD"))
+    pmos.mos(dev["core_pw"], ("dw", "VGP", "ns", "ns"))
+    pmos.mos(dev["core_pu"], ("VGP", "VGP", "VDD", "VDD"))
+    pmos.mos(dev["core_pwc"], ("VGN", "VCQ", "dw", "ns"))
+    pmos.mos(dev["core_p1l0p5"], ("VGP", "OFF_B", "VDD", "VDD"))
+    pmos.mos(dev["core_p1l0p5"], ("VGP", "KICK_B", "VDD", "VDD"))
+
+    # weak chain, then the rest of the start-up, supply detect and timer logic
+    row = next_row()
+    for index, block in enumerate(startup):
+        if index == 1:
+            row = next_row()
+        for name, *nets in block:
+            row.mos(dev[name], nets)
+
+    # timer capacitor array
+    row = next_row()
+    for _ in range(4):
+        row.capacitor(dev["core_mim"], "vt", "VSS")
+
+    route_rows(sheet, rows)
+
+
+DRAW = {"giabo_bank": draw_bank, "giabo_core": draw_core}
+
+
+def picture(layout, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    view.max_hier()
+    view.zoom_fit()
+    box = layout.top_cell().dbbox()
+    width = 1200
+    view.save_image(png, width, max(400, min(1200, round(width * box.height() / box.width()))))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cell", choices=sorted(DRAW))
+    parser.add_argument("--out", help="GDS to write (default build/layout/CELL.gds, unless only --png is given)")
+    parser.add_argument("--png", help="picture of the cell to write")
+    args = parser.parse_args()
+
+    sheet = Sheet(args.cell)
+    DRAW[args.cell](sheet)
+    out = args.out or (None if args.png else os.path.join("build", "layout", args.cell + ".gds"))
+    if out:
+        sheet.write(out)
+        print(f"{out}: {sheet.cell.dbbox()}")
+    if args.png:
+        picture(sheet.layout, args.png)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+# Analysis runs made by hand and recorded in the notes, outside CI
+
+CROSSINGS := ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc,ss_hot,ff_cold
+CROSSING_BENCHES := main startup enable testmux pdkick supply gmrs
+OPPOINT_CELLS := $(foreach cell,core cbias bank sink,cells/giabo_$(cell).spice)
+ANALYSIS_JOBS := 2
+ANALYSIS_OUT ?= build/signoff
+
+.PHONY: oppoints crossings noise-shares
+
+bench/oppoints.sp: scripts/oppoints.py $(OPPOINT_CELLS)
+	python3 scripts/oppoints.py deck $@
+
+# VDS - VDSAT of every analog MOSFET after start-up, smallest margin first
+oppoints: ctrl bench/oppoints.sp
+	signoff sim sim/crossings.toml oppoints --schematic --corner tt,slow_cold,fast_hot,$(CROSSINGS) \
+		-j $(ANALYSIS_JOBS) --out $(ANALYSIS_OUT)/oppoints
+	python3 scripts/oppoints.py report $(ANALYSIS_OUT)/oppoints > $(ANALYSIS_OUT)/oppoints/margins.txt
+	cat $(ANALYSIS_OUT)/oppoints/margins.txt
+
+# --corner puts every row at the crossings, tt-only ones too. The lines of main_typical,
+# supply_current and gm_rs_reference are information there, and signoff exits 1 whenever
+# one of them misses, so the other rows' lines decide the run.
+crossings: ctrl
+	signoff sim sim/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		-j $(ANALYSIS_JOBS) --out $(ANALYSIS_OUT)/crossings
+
+# noise share of each main device, which @-probes need the schematic for
+noise-shares: ctrl
+	signoff sim sim/schematic.toml noise_shares --schematic --corner tt --out $(ANALYSIS_OUT)/noise_shares
+	grep -E '^output |^inoise_na = |^share_' $(ANALYSIS_OUT)/noise_shares/spec/noise_shares/tt/run.log
