@@ -8,12 +8,12 @@ xr1 s1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
 
 * vcp, an LVT diode at three times the output mirrors' current density
 * Its gate drive is a cascode's plus a mirror's saturation voltage, and follows both over corners.
-xpd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=11 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xpd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=11 nf=1 ad=1.83 as=1.83 pd=13.2 ps=13.2
 
 * vcn for the core and bank cascodes, and vcs below it for the sink's, whose drains sit at the 0.7 V pins
 * A half copy of the core PMOS feeds both straight from VDD, so they keep their headroom at 1.62 V.
 xpm VCN VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xrn VCN VCS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+xrn VCN VCS VSS sky130_fd_pr__res_high_po w=0.35 l=13.5
 xnd VCS VCS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.7 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * vcq for the cascode of the core's wide PMOS, a standard-VT diode at a quarter of the core NMOS current

@@ -148,8 +148,10 @@ BANK_UNITS = {
     "R": ("crp", "vpf", "vcpr", "RP"),
     "P": ("prc", "VPR", "VCP", "VPR"),
 }
-BANK_BUSES = ["VCP", "vcpr", "VPR", "RP", "IP1", "IP2", "IP3", "IP4", "vpf", "VDD", "VSS"]
-BANK_PINS = ["VDD", "VSS", "VCP", "VPR", "RP", "IP1", "IP2", "IP3", "IP4"]
+# vcpr follows RP through the replica cascode's gate-drain charge, so it runs
+# between the two rails and never beside VCP.
+BANK_BUSES = ["VDD", "vcpr", "VSS", "VCP", "VPR", "IP1", "IP2", "IP3", "IP4", "vpf"]
+BANK_PINS = ["VDD", "VSS", "VCP", "VPR", "IP1", "IP2", "IP3", "IP4"]
 
 
 def well_tap(sheet, left, right, y):
@@ -221,19 +223,34 @@ def draw_bank(sheet):
 
     # Both halves of a device join on met2 tracks between the rows, so that
     # each mirror drain is one net as in the schematic.
-    tracks = {}
+    # The replica's drain follows the RP steps, and an output drain passes any charge
+    # straight to its pin. The replica track therefore runs last, next to its own
+    # cascodes, with a VDD track between it and the output drains.
+    replica_drain = BANK_UNITS["R"][0]
+    joined = []
     for key in BANK_ORDER:
         net = BANK_UNITS[key][0]
-        if net not in tracks and BANK_ORDER.count(key) > 1:
-            tracks[net] = y_vdd - 1.0 - 0.6 * len(tracks)
+        if net not in joined and net != replica_drain and BANK_ORDER.count(key) > 1:
+            joined.append(net)
+    slots = joined + ["VDD", replica_drain]
+    tracks = {net: y_vdd - 1.0 - 0.6 * k for k, net in enumerate(slots) if net != "VDD"}
     for net, y in tracks.items():
         drains = [u.columns[1].center().x for u, k in zip(units, BANK_ORDER) if BANK_UNITS[k][0] == net]
         sheet.hwire("met2", min(drains) - 0.16, max(drains) + 0.16, y, 0.3)
         for x in drains:
             sheet.via(x, y, "met1", "met2")
 
+    # replica shield, tied on met3 to the VDD line at the sources beside the replica
+    replica_units = [u for u, k in zip(units, BANK_ORDER) if k == "R"]
+    shield_ends = [replica_units[0].columns[0].center().x, replica_units[-1].columns[2].center().x]
+    y_shield = y_vdd - 1.0 - 0.6 * slots.index("VDD")
+    sheet.hwire("met2", shield_ends[0] - 0.15, shield_ends[1] + 0.15, y_shield, 0.3)
+    for x in shield_ends:
+        sheet.vwire("met3", x, y_shield, y_vdd, 0.3)
+        sheet.via(x, y_shield, "met2", "met3")
+
     # cascode row, each pair under its mirror pair
-    cascode_top = y_vdd - 1.6 - 0.6 * len(tracks)
+    cascode_top = y_vdd - 1.6 - 0.6 * len(slots)
     yc = cascode_top - cascode.columns[0].top
     stacks = [cascode.place(u.columns[1].center().x, yc) for u in units]
     dummies = [cascode.place(x0 - pitch, yc), cascode.place(x0 + len(BANK_ORDER) * pitch, yc)]
@@ -247,10 +264,17 @@ def draw_bank(sheet):
 
     # buses under the cascodes
     gate_bottom = min(p.bottom for p in stacks[0].pads)
-    bus = {}
-    for k, name in enumerate(BANK_BUSES):
+    bus = {"RP": gate_bottom - 1.2}
+    for k, name in enumerate(BANK_BUSES, start=1):
         bus[name] = gate_bottom - 1.2 - 1.6 * k
         sheet.hwire("met3", left_edge + 0.5, right_edge - 0.5, bus[name], 0.8)
+
+    # RP steps by a few hundred mV in nanoseconds when the test pin takes it. It is
+    # drawn as a short line above the VDD bus, spanning only its own two cascodes,
+    # so that it runs beside no output or gate bus and no output drain crosses it.
+    replica = [stack for stack, key in zip(stacks, BANK_ORDER) if key == "R"]
+    rp_left = replica[0].columns[0].left - 0.4
+    sheet.hwire("met3", rp_left, replica[-1].columns[2].right + 0.4, bus["RP"], 0.8)
 
     # cascode gates and drains
     for stack, key in zip(stacks, BANK_ORDER):
@@ -287,8 +311,9 @@ def draw_bank(sheet):
 
     for name in BANK_PINS:
         sheet.label("met3", left_edge + 1.0, bus[name], name)
+    sheet.label("met3", rp_left + 1.0, bus["RP"], "RP")
 
-    draw_bank_lower(sheet, bus, x0, pitch, bus["VSS"] - 4.5)
+    draw_bank_lower(sheet, bus, x0, pitch, min(bus.values()) - 4.5)
 
 
 def route(sheet, column, y_via, x_lane, y_target):
@@ -346,7 +371,8 @@ def draw_bank_lower(sheet, bus, x0, pitch, top):
     replica_cap = sheet.device("bank_replica_cap")
 
     y_pin = top - 84.0
-    local = {"nf": bus["VSS"] - 1.4, "nfs": bus["VSS"] - 2.4}
+    bottom = min(bus.values())
+    local = {"nf": bottom - 1.4, "nfs": bottom - 2.4}
     pins = {}
 
     # Lower devices sit in the gaps between cascode pairs, so that their

@@ -77,25 +77,29 @@ A word is sent with bit 4 first. Each rising TCK edge with TLD low shifts one bi
 
 ## Operation
 
-At power-up the start-up branch sees the loop at zero current and pulls the core's PMOS gate line and the PMOS cascode line down until the loop conducts. It then draws under 1 uA. Once the supply detect is high (it trips near 1.3 to 1.4 V) and the loop conducts, a timer of about 5 to 8 us keeps both filter resistors shorted, so the filtered gates follow their references while these slew. The filter then settles the last millivolts with its 8 us time constant. The timer is held in reset while the block is off or kicked, so every start, including a quick re-enable, gets the whole bypass.
+At power-up the start-up branch sees the loop at zero current and pulls the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the supply detect is high (it trips near 1.3 to 1.5 V) and the loop conducts, a timer of about 5 to 11 us keeps both filter resistors shorted, so the filtered gates follow their references while these slew. The filter then settles the last millivolts with its 8 us time constant. When the timer runs out it latches, and the sense, the supply detect and the timer's charge path are switched off, so the start-up devices draw only leakage (well under 1 nA at tt). Every start-up device runs from its own supply port inside the core, which the top level ties to VDD and the benches read on its own. EN low, PD or KICK discharges the timer and rearms the start-up, so every start, including a quick re-enable, gets the whole bypass. A supply dip that stops the loop without taking EN low is not restarted by itself.
 
 Each filter capacitor returns to the rail of its own mirror, so the filtered gates follow a ramping supply. The sink is fed from the unfiltered bank gate, so every output sees exactly one filter pole.
 
-In test mode the replica on the selected side is switched from its local dump to ITEST, which the tester holds near 0.7 V. Both replicas always conduct, and their cascodes have lines of their own, so a selection change moves no output gate or cascode line. PD turns every branch off and takes ITEST to high impedance.
+The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at three times the output mirrors' current density. vcn, for the core's and bank's NMOS cascodes, sits a resistor step above vcs, an NMOS diode that biases the sink's cascodes, whose drains are held at the 0.7 V pins. The core's wide PMOS has its own cascode line vcq from a standard-VT diode. Every mirror and cascode then keeps at least 57 mV of VDS - VDSAT at the three corners and the five crossings (`make oppoints`, schematic).
+
+In test mode the replica on the selected side is switched from its local dump to ITEST, which the tester holds near 0.7 V. The dumps sit near the pin voltage too (a wide NMOS diode for the sourced replica, an NMOS follower for the sunk one), so a selection change steps the replica's drain by a few hundred millivolts at most. Both replicas always conduct, and their cascodes have lines of their own, so a selection change moves no output gate or cascode line. PD turns every branch off and takes ITEST to high impedance. The filtered gates are pulled to their rails through the bypass switches, which the timer holds on while off or kicked, so no pull device sits on a filtered gate while the block runs.
 
 ## Building and testing
 
-These tools must be on PATH: `signoff` (the project's sign-off command), ngspice 45, Yosys with read_slang, and Python 3. The kit is found through `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. While the items in signoff/pending are open, the run ends SIGNOFF OPEN.
+These tools must be on PATH: `signoff` (the project's sign-off command, which this project uses as installed and does not ship), ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout and Python 3 with the klayout module (`.ci/run` installs the module from PyPI where it is missing). The kit is found through `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. While the items in signoff/pending are open, the run ends SIGNOFF OPEN.
 
 Run the main bench at the typical corner:
 
     make sim BENCH=main CORNER=tt
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests and the whole sign-off, as CI does (JOBS sets the number of cores, by default all of them):
 
     make test
 
-`make ctrl` synthesises the control logic to build/ctrl/giabo_ctrl.spice, which every whole-circuit bench simulates with the kit's transistor-level cells. `make signoff` runs the sign-off alone.
+`make ctrl` synthesises the control logic to build/ctrl/giabo_ctrl.spice, which every whole-circuit bench simulates with the kit's transistor-level cells. `make layout` draws giabo_core and giabo_bank into build/layout/ (device cells from the kit's Magic generators, placed, matched and wired by layout/giabo_layout.py), and `make layout-png` redraws their pictures in doc/. `make signoff` runs the three sign-off configurations alone: signoff/giabo_core.toml and signoff/giabo_bank.toml check each drawn block (DRC, LVS, extraction and one row on the block), and signoff/giabo.toml simulates the whole circuit with those two blocks extracted. A run's figures are in build/signoff/NAME/spec/table.md and values.csv, and `signoff run ... -v` prints the passed items too.
+
+Three runs are made by hand and recorded in doc/corners.md, outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints each main device's share of the output noise at tt from the schematic.
 
 ## Files
 
@@ -103,10 +107,13 @@ Run the tests and the whole sign-off, as CI does:
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/giabo.spice wires them |
 | rtl/giabo_ctrl.sv | the serial test register |
-| scripts/ | synthesis script and the generator of the logic's SPICE netlist |
-| bench/ | ngspice testbenches, one per row group |
-| signoff/ | the locked limits, the configuration and the open items |
-| tests/ | tests of the benches' measurements and of the netlist generator, and a gate-level check of the register |
-| doc/ | design review table and design notes |
+| layout/ | the drawing script of giabo_core and giabo_bank, and the Tcl file that writes their device cells |
+| scripts/ | synthesis script, the generator of the logic's SPICE netlist, the gm-Rs command bench and the operating-point report |
+| bench/ | ngspice testbenches, one per row group, and the harness they share |
+| signoff/ | the locked limits, the three configurations and the open items |
+| sim/ | configurations for the runs made by hand (crossings, schematic-only runs) |
+| mk/ | make fragments for the logic, the layout and the runs made by hand |
+| tests/ | tests of the benches' measurements, of the gm-Rs device search, of the operating-point report and of the netlist generator, a gate-level check of the register, and the planted faults |
+| doc/ | design review table, design notes, corner and crossing results, layout pictures |
 
 The two reference documents came with the specification in Chinese: "Current references in analog CMOS IC design, designed and simulated in Cadence Virtuoso IC617" and "Design of an adjustable current reference" (master's thesis, Xidian University, 2012). They are not part of this repository.
