@@ -1,0 +1,82 @@
+# Corners, crossings and operating points
+
+The three sign-off corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). We also run five crossings of the specification's ranges by hand, outside CI, through sim/crossings.toml:
+
+| Crossing | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ff_hot_lowv | ff | 1.62 V | 110 C | low |
+| ss_cold_lowrc | ss | 1.62 V | -20 C | low |
+| ff_hot_highrc | ff | 1.98 V | 110 C | high |
+| ss_hot | ss | 1.62 V | 110 C | high |
+| ff_cold | ff | 1.98 V | -20 C | low |
+
+## Headroom of every mirror and cascode
+
+`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA, from the run of the revision that adds this file. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
+
+| Device | Worst VDS - VDSAT (mV) | Where |
+|---|---|---|
+| xsink.xpfc | 57 | ff_hot_lowv |
+| xsink.xornc | 57 | ss_hot |
+| xsink.xoc1 | 61 | fast_hot |
+| xsink.xoc2 | 61 | fast_hot |
+| xcore.xpw | 64 | ss_hot |
+| xsink.xpf | 65 | ff_hot_lowv |
+| xbank.xpr | 68 | ff_hot_lowv |
+| xbank.xo1 | 69 | ff_hot_lowv |
+| xbank.xo2 | 69 | ff_hot_lowv |
+| xbank.xo3 | 69 | ff_hot_lowv |
+| xbank.xo4 | 69 | ff_hot_lowv |
+| xbank.xorp | 69 | ss_cold_lowrc |
+| xcore.xpwc | 70 | ff_hot_lowv |
+| xsink.xorn | 72 | ff_cold |
+| xbank.xnfc | 73 | ff_hot_lowv |
+| xsink.xo1 | 74 | ff_cold |
+| xsink.xo2 | 74 | ff_cold |
+| xsink.xnr | 75 | ff_cold |
+| xbank.xnf | 90 | ff_cold |
+| xcore.xn2 | 91 | ff_cold |
+| xbank.xorpc | 93 | ss_cold_lowrc |
+| xcbias.xpm | 106 | ff_hot_lowv |
+| xbank.xprc | 120 | ff_hot_highrc |
+| xbank.xoc1 | 148 | ff_hot_lowv |
+| xbank.xoc2 | 148 | ff_hot_lowv |
+| xbank.xoc3 | 148 | ff_hot_lowv |
+| xbank.xoc4 | 148 | ff_hot_lowv |
+| xcbias.xn1 | 157 | ff_hot_lowv |
+| xcore.xpu | 206 | ff_hot_highrc |
+| xsink.xnrc | 213 | fast_hot |
+| xcbias.xnq | 257 | ss_cold_lowrc |
+| xcbias.xpd | 366 | ff_hot_highrc |
+| xcore.xn2c | 383 | ss_cold_lowrc |
+| xcore.xn1 | 514 | ff_hot_highrc |
+| xcbias.xnd | 555 | ff_hot_highrc |
+| xcbias.xpq | 783 | ff_hot_highrc |
+
+Every conducting mirror and cascode keeps at least 57 mV. The tightest are the sink's feed cascode at ff_hot_lowv, where 1.62 V must hold the feed mirror's 0.52 V of VDSAT, its cascode and the sink's reference diode, and the sink replica's cascode at ss_hot.
+
+## Crossings
+
+`make crossings` ran main, startup, enable, pdkick, supply and gmrs at the five crossings, with giabo_core and giabo_bank extracted, in the run of the revision that adds this file (before the bank's replica pin was rerouted, which moves none of these figures). testmux ran at the crossings after that reroute. Rows that the specification sets at tt alone (main_typical, supply_current, gm_rs_reference) are printed there but are information only.
+
+| Row | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| main_corners | 10 to 40 uA | 18.11 to 29.50 uA | ss_hot, ff_hot_lowv |
+| startup_current | at most 1 uA | 0.00015 uA | ff_hot_highrc |
+| gm_rs | within 10 % | -4.59 % | ss_cold_lowrc, 110 C |
+| supply_sensitivity | at most 3 % (stretch 1 %) | 0.586 % | ff_hot_lowv |
+| startup_ramp | at most 1 % | 0.0075 % | ff_hot_highrc, 100 us |
+| startup_enable | at most 1 % | 0.0051 % | ss_hot |
+| startup_reenable | at most 1 % | 0.0012 % | ff_hot_highrc |
+| output_spread | at most 0.5 % | 0.142 % | ff_hot_lowv |
+| pd_supply_current | at most 2 uA | 0.350 uA | ff_hot_highrc |
+| pd_outputs_off | at most 0.1 uA | 0.0057 uA | ff_hot_highrc |
+| pd_restart | at most 1 % | 0.0036 % | ss_hot |
+| kick_hold | at most 0.1 uA | 0.0056 uA | ff_hot_highrc |
+| kick_restart | at most 1 % | 0.0035 % | ss_hot |
+| test_tracking | at most 2 % | 0.146 % | ss_cold_lowrc |
+| test_disturb | at most 0.2 % | 0.057 % | ff_cold |
+
+No row was missed at a crossing. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
+
+Before the repairs, the same crossings found the start-up current at 1.01 uA with only part of the start-up devices counted (ff, -20 C, 1.98 V), five devices out of saturation at ff, 110 C and 1.62 V, and kick_hold at 0.110 uA at ff_hot_highrc. The design review table lists each with its fix.
