@@ -44,10 +44,6 @@ let vds = @m.xdut.xcore.xn2c.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xn2c.msky130_fd_pr__nfet_01v8[vdsat]
 let id = @m.xdut.xcore.xn2c.msky130_fd_pr__nfet_01v8[id]
 echo "oppoint xdut.xcore.xn2c $&vds $&vdsat $&id"
-let vds = @m.xdut.xcore.xse.msky130_fd_pr__pfet_01v8[vds]
-let vdsat = @m.xdut.xcore.xse.msky130_fd_pr__pfet_01v8[vdsat]
-let id = @m.xdut.xcore.xse.msky130_fd_pr__pfet_01v8[id]
-echo "oppoint xdut.xcore.xse $&vds $&vdsat $&id"
 let vds = @m.xdut.xcore.xss.msky130_fd_pr__pfet_01v8_lvt[vds]
 let vdsat = @m.xdut.xcore.xss.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let id = @m.xdut.xcore.xss.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -76,6 +72,78 @@ let vds = @m.xdut.xcore.xw6.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xw6.msky130_fd_pr__nfet_01v8[vdsat]
 let id = @m.xdut.xcore.xw6.msky130_fd_pr__nfet_01v8[id]
 echo "oppoint xdut.xcore.xw6 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw7.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw7.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw7.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw7 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw8.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw8.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw8.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw8 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw9.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw9.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw9.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw9 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw10.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw10.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw10.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw10 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw11.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw11.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw11.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw11 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw12.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw12.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw12.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw12 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw13.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw13.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw13.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw13 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw14.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw14.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw14.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw14 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw15.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw15.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw15.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw15 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw16.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw16.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw16.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw16 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw17.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw17.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw17.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw17 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw18.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw18.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw18.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw18 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw19.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw19.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw19.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw19 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw20.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw20.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw20.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw20 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw21.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw21.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw21.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw21 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw22.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw22.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw22.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw22 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw23.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw23.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw23.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw23 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xw24.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xw24.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xw24.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xw24 $&vds $&vdsat $&id"
 let vds = @m.xdut.xcore.xi1.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xi1.msky130_fd_pr__nfet_01v8[vdsat]
 let id = @m.xdut.xcore.xi1.msky130_fd_pr__nfet_01v8[id]
@@ -176,6 +244,10 @@ let vds = @m.xdut.xcore.xta2.msky130_fd_pr__pfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xta2.msky130_fd_pr__pfet_01v8[vdsat]
 let id = @m.xdut.xcore.xta2.msky130_fd_pr__pfet_01v8[id]
 echo "oppoint xdut.xcore.xta2 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xta3.msky130_fd_pr__pfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xta3.msky130_fd_pr__pfet_01v8[vdsat]
+let id = @m.xdut.xcore.xta3.msky130_fd_pr__pfet_01v8[id]
+echo "oppoint xdut.xcore.xta3 $&vds $&vdsat $&id"
 let vds = @m.xdut.xcore.xtb1.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xtb1.msky130_fd_pr__nfet_01v8[vdsat]
 let id = @m.xdut.xcore.xtb1.msky130_fd_pr__nfet_01v8[id]
@@ -184,6 +256,10 @@ let vds = @m.xdut.xcore.xtb2.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xtb2.msky130_fd_pr__nfet_01v8[vdsat]
 let id = @m.xdut.xcore.xtb2.msky130_fd_pr__nfet_01v8[id]
 echo "oppoint xdut.xcore.xtb2 $&vds $&vdsat $&id"
+let vds = @m.xdut.xcore.xtb3.msky130_fd_pr__nfet_01v8[vds]
+let vdsat = @m.xdut.xcore.xtb3.msky130_fd_pr__nfet_01v8[vdsat]
+let id = @m.xdut.xcore.xtb3.msky130_fd_pr__nfet_01v8[id]
+echo "oppoint xdut.xcore.xtb3 $&vds $&vdsat $&id"
 let vds = @m.xdut.xcore.xga1.msky130_fd_pr__pfet_01v8[vds]
 let vdsat = @m.xdut.xcore.xga1.msky130_fd_pr__pfet_01v8[vdsat]
 let id = @m.xdut.xcore.xga1.msky130_fd_pr__pfet_01v8[id]
@@ -408,6 +484,6 @@ let vds = @m.xdut.xsink.xornc.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xdut.xsink.xornc.msky130_fd_pr__nfet_01v8[vdsat]
 let id = @m.xdut.xsink.xornc.msky130_fd_pr__nfet_01v8[id]
 echo "oppoint xdut.xsink.xornc $&vds $&vdsat $&id"
-echo "devices = 97"
+echo "devices = 116"
 .endc
 .end

@@ -6,7 +6,7 @@
 xn1 VCP VGN s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr1 s1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
 
-* vcp, an LVT diode at three times the output mirrors' current density
+* vcp, an LVT diode at about twice the output mirrors' current density
 * Its gate drive is a cascode's plus a mirror's saturation voltage, and follows both over corners.
 xpd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=11 nf=1 ad=1.83 as=1.83 pd=13.2 ps=13.2
 

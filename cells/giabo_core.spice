@@ -23,19 +23,38 @@ xr2 s2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
 xn2c VGP VCN d2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
 * Every start-up device runs from VDDS, which the top level ties to VDD. Once the bypass timer
-* has run out, the sense, the supply detect and the timer's charge path are switched off, and the
-* timer holds its state until OFF or KICK rearms it.
+* has run out, the supply detect and the timer's charge path are switched off, and a keeper holds
+* the timer. The sense stays on at about 0.1 uA: whenever the loop stops (a supply dip, a glitch on
+* EN), it resets the timer and so rearms the injectors, the detect and the bypass.
 * Logic devices here are 1 um long: at 0.15 um three of them leaked 0.4 uA at fast_hot.
 
-* start-up sense, 1/8 copy against a weak chain of about 0.4 uA (W = 0.42 at L = 20 has no operating point at ss)
-xse ss FAST_B VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xss sense VGP ss VDDS sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* start-up sense, a 1/16 copy against a weak chain of 24 x 0.5/20 um (about 0.1 uA at tt)
+* W = 0.42 um at L = 20 um has no operating point at ss, and the kit has no longer bin.
+xss sense VGP VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xw1 sense VDDS w1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xw2 w1 VDDS w2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xw3 w2 VDDS w3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xw4 w3 VDDS w4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xw5 w4 VDDS w5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xw6 w5 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw6 w5 VDDS w6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw7 w6 VDDS w7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw8 w7 VDDS w8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw9 w8 VDDS w9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw10 w9 VDDS w10 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw11 w10 VDDS w11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw12 w11 VDDS w12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw13 w12 VDDS w13 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw14 w13 VDDS w14 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw15 w14 VDDS w15 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw16 w15 VDDS w16 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw17 w16 VDDS w17 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw18 w17 VDDS w18 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw19 w18 VDDS w19 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw20 w19 VDDS w20 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw21 w20 VDDS w21 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw22 w21 VDDS w22 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw23 w22 VDDS w23 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw24 w23 VDDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * injector on the PMOS gate line, only while the bypass runs and never while off or kicked
 * It pulls vgp rather than pushing vgn, because the cascode line vcn is a copy from vgp.
@@ -69,11 +88,13 @@ xdd dc FAST_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 
 xsdp sd dc VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsdn sd dc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* timer reset while off or kicked, NAND of OFF_B and KICK_B
+* timer reset while off, kicked or while the loop does not conduct, NAND of OFF_B, KICK_B and cond
 xta1 tr OFF_B VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xta2 tr KICK_B VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xta3 tr cond VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtb1 tr OFF_B ta VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtb2 ta KICK_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtb2 ta KICK_B tb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtb3 tb cond VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * timer charge only while the supply is detected and the loop conducts, NAND of sd and cond
 xga1 go_b sd VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -109,3 +109,79 @@ The plan was reviewed before any circuit was drawn, by reading only, and the fau
      - Bit 4 is sent first, five rising TCK edges with TLD low shift the word, and a sixth edge with TLD high loads it without shifting. The README gives the protocol.
      - tests/ctrl/run_ctrl_shift.sh on the gate netlist, and the testmux and pdkick benches
      - All nine gate-level checks pass, and every load in testmux and pdkick reached the register.
+
+Review of the first cut
+-----------------------
+
+A reading of the first cut's netlists and operating points at the corners and at five crossings of the specification's ranges found the faults R1 to R7, which were repaired before giabo_core and giabo_bank were drawn. The repaired cascode bias and start-up path were then read by one reviewer who had only the specification and the changed netlists, and who reported the faults V1 to V3 with failing cases from simulation. Unless a row names another run, its result is from ``signoff run signoff/giabo.toml`` of the revision that adds these rows, with giabo_core and giabo_bank simulated from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R1
+     - Counting every start-up device (sense, weak chain, supply detect, timer) gives 1.37 uA at slow_cold, 1.88 uA at tt and 2.43 uA at fast_hot once the loop runs. The sense current follows the weak chain, whose gates sit at VDD.
+     - breaks startup_current
+     - Every start-up device runs from the core's own port VDDS. Once the bypass timer runs out, the supply detect and the timer's charge path are switched off and a keeper holds the timer. The sense stays on against a chain of 24 devices of 0.5/20 um, about 0.1 uA. Logic devices on VDDS are 1 um long, since at 0.15 um they leaked 0.4 uA at fast_hot.
+     - main, which reads istart_ua as the current of VDDS through vstart
+     - startup_current worst RESULT_R1
+   * - R2
+     - vcn and vcp were set by the core current through resistors, so vcn moved from 1.12 V to 1.45 V between slow_cold and fast_hot and put the sink's cascodes and the bank's reference cascode in triode at fast_hot and at ff, 110 C, 1.62 V.
+     - breaks the headroom rule; thin margin on supply_sensitivity
+     - vcp is an LVT diode at about twice the output mirrors' current density, and the bank's cascodes are three times wider. vcs, an NMOS diode, biases the sink's cascodes, and vcn sits a 12 kOhm step above it for the core and bank. The core's wide PMOS has its own line vcq, from a standard-VT diode, since no cascode on vcp kept it and xpw saturated at ff, 110 C, 1.62 V (four attempts, in the design notes).
+     - ``make oppoints``, schematic, three corners and five crossings; supply at the three corners
+     - Every conducting mirror and cascode keeps at least 57 mV of VDS - VDSAT (the corner and crossing results). supply_sensitivity worst RESULT_R2
+   * - R3
+     - The power-down pull-up on giabo_bank's filtered gate leaked 16 nA at fast_hot, so IP1 read 29.81 uA against IN1's 30.23 uA. giabo_sink had the same form.
+     - 1.4 % systematic error
+     - No pull sits on a filtered gate. The timer holds the bypass switches on while off or kicked, so the filtered gates follow the references, whose pulls are 1 um long.
+     - main, row output_spread of our own (largest less smallest output over the mean, at most 0.5 %)
+     - output_spread worst RESULT_R3
+   * - R4
+     - The sourced replica's dump held RP near 1.1 V, so its cascode was 18 mV from triode at slow_cold and in triode at ff, 110 C, 1.62 V.
+     - breaks test_tracking at a crossing
+     - The sourced dump is a wide NMOS diode (RP 0.61 to 1.04 V over the eight corners), and the sunk dump an NMOS follower whose gate sits behind 365 kOhm and 3.6 pF from vcn (RN 0.48 to 0.72 V). Without that filter the follower's gate charge put a 19 % spike on IN1 at slow_cold.
+     - testtrack, row test_tracking_mismatch of our own: 30 mismatch samples at tt, every one within 2 %; testmux at the corners and crossings
+     - test_tracking_mismatch worst RESULT_R4
+   * - R5
+     - main, gmrs and noise read device probes, which an extracted netlist renames.
+     - benches fail on the drawn blocks
+     - Benches read nets and ports. The start-up current comes through VDDS. gmrs is a command bench (scripts/gmrs_bench.py) that finds the unit PMOS's fingers and the Rs strips by their nets in whatever netlist it is given. The noise share table moved to ``make noise-shares`` (schematic). stability's core check reads the drop across Rs.
+     - every bench of signoff/giabo.toml on the extracted core and bank; tests/test_gmrs_bench.py (fingers split, a finger missing, a garbled netlist)
+     - On the schematic at tt the command bench gave -2.33702 % against -2.33676 % from the device probes. The typical gm times Rs was then recorded again on the extracted core, 1.09324.
+   * - R6
+     - With KICK set, VPR was held only by leakage, and kick_hold read 0.110 uA at ff, 110 C, 1.98 V with high R and C.
+     - breaks kick_hold at a crossing
+     - VPR and the sink's reference line are pulled to their rails under KICK as under PD.
+     - pdkick at the corners and crossings (``make crossings``)
+     - kick_hold 0.0056 uA at that crossing (crossing run); worst at the corners RESULT_R6
+   * - R7
+     - ``signoff sim ... pdkick --corner slow_cold`` reported pd_iq_ua and pd_iout_ua as not measured, since real leakage figures looked as if they lacked a unit prefix.
+     - rows judged differently by one bench and by the whole run
+     - The bench lists them in as_printed.
+     - ``signoff sim signoff/giabo.toml pdkick --corner slow_cold``
+     - Both rows are judged there: 0.00089 uA and 1.8e-05 uA.
+   * - V1
+     - A supply dip to 0 V for 10 us to 1 ms left the timer capacitor at 0.5 to 0.7 V, and the keeper restored it as the supply returned, so the block stayed off (tt, slow_cold), or IN1 read 2.8 % low 50 us after 1.62 V after a 1 ms dip (slow_cold).
+     - breaks startup_ramp after a dip
+     - The timer reset is now the NAND of OFF_B, KICK_B and cond, so a loop that stops rearms the timer, the injectors and the detect. That is why the sense stays on (R1).
+     - the reviewer's dip bench, schematic: dips to 0 and 0.3 V for 10 us and 1 ms at tt, slow_cold and fast_hot
+     - Every case settles, worst 0.29 % at the read (fast_hot, 10 us at 0.3 V).
+   * - V2
+     - EN low for 30 ns emptied VGN but left the timer nearly charged, so the block stayed off at tt and slow_cold.
+     - breaks startup_enable after a glitch
+     - As V1.
+     - the reviewer's glitch bench, schematic: EN low for 30 ns and 1 us at tt and slow_cold
+     - Both recover, worst 0.0026 %.
+   * - V3
+     - The sink's feed cascode had 42 mV and the bank's feed cascode 50 mV of VDS - VDSAT at ff, 110 C, 1.62 V with low R and C.
+     - thin margin
+     - vcp and the step between vcn and vcs were retuned.
+     - ``make oppoints``
+     - 57 mV and 73 mV.

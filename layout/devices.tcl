@@ -52,7 +52,7 @@ device core_mim sky130_fd_pr__cap_mim_m3_1 {w 26.9 l 26.9}
 foreach {kind prefix sizes} [list \
     $nfet core_n {4 2  1 0.5  0.5 20  0.5 2  0.5 0.5  0.42 1  1.5 1  0.84 1} \
     $pfet core_p {1 0.5  0.84 1  0.42 1  0.42 2  1.26 1  1.68 1} \
-    $plvt core_pl {4 2  2 2  1 2  1.5 2}] {
+    $plvt core_pl {2 2  1 2  1.5 2}] {
     foreach {w l} $sizes {
         set name $prefix[string map {. p} ${w}l$l]
         device $name $kind [list w $w l $l nf 1 viagt 100]

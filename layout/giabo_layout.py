@@ -313,6 +313,9 @@ def draw_bank(sheet):
         sheet.label("met3", left_edge + 1.0, bus[name], name)
     sheet.label("met3", rp_left + 1.0, bus["RP"], "RP")
 
+    # inner net that the benches read, labelled so that any extraction keeps its name
+    sheet.label("met3", left_edge + 1.0, bus["vpf"], "vpf")
+
     draw_bank_lower(sheet, bus, x0, pitch, min(bus.values()) - 4.5)
 
 
@@ -510,6 +513,9 @@ SPINE_WIDTH = 0.6
 SPINE_PITCH = 1.4
 DEVICE_GAP = 1.6
 
+# inner nets that the benches read, labelled so that any extraction keeps their names
+CORE_READ = ["ns", "sd"]
+
 CORE_PORTS = ["VDD", "VDDS", "VSS", "VGN", "VGNI", "VGP", "VCN", "VCQ",
               "OFF", "OFF_B", "KICK", "KICK_B", "FAST", "FAST_B"]
 
@@ -520,7 +526,27 @@ xw2 core_n0p5l20 w1 VDDS w2 VSS
 xw3 core_n0p5l20 w2 VDDS w3 VSS
 xw4 core_n0p5l20 w3 VDDS w4 VSS
 xw5 core_n0p5l20 w4 VDDS w5 VSS
-xw6 core_n0p5l20 w5 VDDS VSS VSS
+xw6 core_n0p5l20 w5 VDDS w6 VSS
+xw7 core_n0p5l20 w6 VDDS w7 VSS
+xw8 core_n0p5l20 w7 VDDS w8 VSS
+---
+xw9 core_n0p5l20 w8 VDDS w9 VSS
+xw10 core_n0p5l20 w9 VDDS w10 VSS
+xw11 core_n0p5l20 w10 VDDS w11 VSS
+xw12 core_n0p5l20 w11 VDDS w12 VSS
+xw13 core_n0p5l20 w12 VDDS w13 VSS
+xw14 core_n0p5l20 w13 VDDS w14 VSS
+xw15 core_n0p5l20 w14 VDDS w15 VSS
+xw16 core_n0p5l20 w15 VDDS w16 VSS
+---
+xw17 core_n0p5l20 w16 VDDS w17 VSS
+xw18 core_n0p5l20 w17 VDDS w18 VSS
+xw19 core_n0p5l20 w18 VDDS w19 VSS
+xw20 core_n0p5l20 w19 VDDS w20 VSS
+xw21 core_n0p5l20 w20 VDDS w21 VSS
+xw22 core_n0p5l20 w21 VDDS w22 VSS
+xw23 core_n0p5l20 w22 VDDS w23 VSS
+xw24 core_n0p5l20 w23 VDDS VSS VSS
 ---
 xi1 core_n0p5l2 VGP sense_b i1 VSS
 xi2 core_n0p5l0p5 i1 FAST i2 VSS
@@ -539,16 +565,15 @@ xdo core_n0p42l1 dc OFF VSS VSS
 xdd core_n0p42l1 dc FAST_B VSS VSS
 xsdn core_n0p42l1 sd dc VSS VSS
 xtb1 core_n0p84l1 tr OFF_B ta VSS
-xtb2 core_n0p84l1 ta KICK_B VSS VSS
+xtb2 core_n0p84l1 ta KICK_B tb VSS
+xtb3 core_n0p84l1 tb cond VSS VSS
 xgb1 core_n0p84l1 go_b sd ga VSS
 xgb2 core_n0p84l1 ga cond VSS VSS
 xtrs core_n1l0p5 vt tr VSS VSS
 xfv1n core_n0p42l1 vtb vt VSS VSS
 xfv2n core_n0p42l1 FAST_B vtb VSS VSS
 xfv3n core_n0p84l1 FAST FAST_B VSS VSS
----
-xse core_p0p84l1 ss FAST_B VDDS VDDS
-xss core_pl4l2 sense VGP ss VDDS
+xss core_pl2l2 sense VGP VDDS VDDS
 xcv1p core_p0p42l1 sense_b sense VDDS VDDS
 xcv2p core_p0p84l1 cond sense_b VDDS VDDS
 xde1 core_p0p84l1 de1 FAST_B VDDS VDDS
@@ -558,6 +583,7 @@ xdh core_pl1l2 dc VGP de2 VDDS
 xsdp core_p0p42l1 sd dc VDDS VDDS
 xta1 core_p0p42l1 tr OFF_B VDDS VDDS
 xta2 core_p0p42l1 tr KICK_B VDDS VDDS
+xta3 core_p0p42l1 tr cond VDDS VDDS
 xga1 core_p0p42l1 go_b sd VDDS VDDS
 xga2 core_p0p42l1 go_b cond VDDS VDDS
 xtg core_p0p84l1 tg go_b VDDS VDDS
@@ -716,7 +742,7 @@ class Channel:
             high = max(high, low + 1.0)
             y = self.tracks[net]
             sheet.box("met3", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
-            if net in CORE_PORTS:
+            if net in CORE_PORTS or net in CORE_READ:
                 sheet.label("met3", (low + high) / 2, y, net)
 
 
@@ -775,10 +801,8 @@ def draw_core(sheet):
     pmos.mos(dev["core_p1l0p5"], ("VGP", "KICK_B", "VDD", "VDD"))
 
     # weak chain, then the rest of the start-up, supply detect and timer logic
-    row = next_row()
-    for index, block in enumerate(startup):
-        if index == 1:
-            row = next_row()
+    for block in startup:
+        row = next_row()
         for name, *nets in block:
             row.mos(dev[name], nets)
 

@@ -81,7 +81,7 @@ At power-up the start-up branch sees the loop at zero current and pulls the core
 
 Each filter capacitor returns to the rail of its own mirror, so the filtered gates follow a ramping supply. The sink is fed from the unfiltered bank gate, so every output sees exactly one filter pole.
 
-The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at three times the output mirrors' current density. vcn, for the core's and bank's NMOS cascodes, sits a resistor step above vcs, an NMOS diode that biases the sink's cascodes, whose drains are held at the 0.7 V pins. The core's wide PMOS has its own cascode line vcq from a standard-VT diode. Every mirror and cascode then keeps at least 57 mV of VDS - VDSAT at the three corners and the five crossings (`make oppoints`, schematic).
+The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at about twice the output mirrors' current density. vcn, for the core's and bank's NMOS cascodes, sits a resistor step above vcs, an NMOS diode that biases the sink's cascodes, whose drains are held at the 0.7 V pins. The core's wide PMOS has its own cascode line vcq from a standard-VT diode. Every mirror and cascode then keeps at least 57 mV of VDS - VDSAT at the three corners and the five crossings (`make oppoints`, schematic).
 
 In test mode the replica on the selected side is switched from its local dump to ITEST, which the tester holds near 0.7 V. The dumps sit near the pin voltage too (a wide NMOS diode for the sourced replica, an NMOS follower for the sunk one), so a selection change steps the replica's drain by a few hundred millivolts at most. Both replicas always conduct, and their cascodes have lines of their own, so a selection change moves no output gate or cascode line. PD turns every branch off and takes ITEST to high impedance. The filtered gates are pulled to their rails through the bypass switches, which the timer holds on while off or kicked, so no pull device sits on a filtered gate while the block runs.
 

@@ -35,25 +35,28 @@ The testmux bench gave test_disturb figures of 0.63 % (SEL 4 to 5) and 0.80 % (S
 The noise bench gave 4.4 nA on the sourced outputs but 11.85 nA (tt) and 14.97 nA (fast_hot) on IN1 and IN2. The sink's output devices of 48/3.5 um run at gm/id near 16 at 20 uA (gm of 321 uS at tt, twice the plan's figure), and their channel noise made up about 87 % of the total. Each sink output, the replica and the reference diode now have res_high_po at the source, 6.3 kOhm for 20 uA (two strips for the reference at 10 uA), which puts gm R near 2. The sunk outputs then read 5.5 nA at tt and 6.9 nA at fast_hot.
 
 ## Start-up devices drew 1.4 to 2.4 uA after the start
-Counted in full, the sense, its weak pull-down chain, the supply detect and the timer drew 1.37 uA (slow_cold) to 2.43 uA (fast_hot) once the loop ran, against 1 uA. The sense current was set by the weak chain, whose gates sit at VDD, so it grew with supply and mobility. All of these devices now run from their own port VDDS, which the main bench reads through vstart. Once the bypass timer has run out, FAST_B switches off the sense copy and both detect branches and clamps the detect output, and a keeper on the timer capacitor holds the run-out state with its charge path open. OFF or KICK discharges the timer and rearms everything. The count then read 0.7 nA at tt (main bench, tt).
+Counted in full, the sense, its weak pull-down chain, the supply detect and the timer drew 1.37 uA (slow_cold) to 2.43 uA (fast_hot) once the loop ran, against 1 uA. The sense current was set by the weak chain, whose gates sit at VDD, so it grew with supply and mobility. All of these devices now run from their own port VDDS, which the main bench reads through vstart. Once the bypass timer has run out, FAST_B switched off the sense copy and both detect branches and clamped the detect output, and a keeper on the timer capacitor held the run-out state with its charge path open. OFF or KICK discharged the timer and rearmed everything. The count then read 0.7 nA at tt (main bench, tt). The sense was later kept on at a tenth of a microampere, for the reason in the last note.
 
 ## Minimum-length logic leaked 0.4 uA at fast_hot
 With the sense and detect switched off, istart still read 0.32 uA at fast_hot. Three 0.15 um devices with the full supply across them leaked it: the FAST inverter's PMOS (197 nA), the NAND pull-down with cond low (139 nA) and the cond inverter (89 nA). Every logic device on VDDS is now 1 um long and the kill devices 0.5 um. istart fell to 0.16 nA at fast_hot (main bench, fast_hot).
 
 ## Cascode lines from I times R left cascodes in triode at hot corners
-vcn was a diode plus 86 kOhm carrying 5 uA of the core's current, so it rose from 1.02 V (slow_cold) to 1.21 V (fast_hot) and more at ff, 110 C and 1.62 V, where the sink's cascodes (drains at the 0.7 V pins) went into triode. A build/me debug bench printed VDS - VDSAT of 26 mirrors and cascodes at the three corners and the five crossings; that table drove the fix. vcn is now a narrow NMOS diode with a 16 kOhm step above it, and the sink takes the lower node vcs, so the core and bank cascodes get the headroom their degenerated mirrors need while the sink's cascodes stay below the pin. vcp is a narrow LVT diode at three times the output mirrors' current density.
+vcn was a diode plus 86 kOhm carrying 5 uA of the core's current, so it rose from 1.02 V (slow_cold) to 1.21 V (fast_hot) and more at ff, 110 C and 1.62 V, where the sink's cascodes (drains at the 0.7 V pins) went into triode. A scratch bench, which later became `make oppoints`, printed VDS - VDSAT of 26 mirrors and cascodes at the three corners and the five crossings, and that table drove the fix. vcn is now a narrow NMOS diode with a resistor step above it (16 kOhm, later 12 kOhm), and the sink takes the lower node vcs, so the core and bank cascodes get the headroom their degenerated mirrors need while the sink's cascodes stay below the pin. vcp is an LVT diode at about twice the output mirrors' current density.
 
 ## The bank's reference cascode had no room at ff and 110 C
-The bank's reference is a low-voltage cascode mirror: its diode's gate is the cascode's drain. Both devices stay saturated only if VSG of the mirror exceeds both saturation voltages plus their margins. At ff, 110 C the LVT mirror's VSG is 0.87 V and its VDSAT 0.52 V, which left 74 mV for the cascode's 0.28 V VDSAT at 1.62 V. The output, replica and reference cascodes are now three times wider (18/1 um units), which brought their VDSAT to about 0.15 V, and every bank device kept at least 73 mV (debug bench, eight corners).
+The bank's reference is a low-voltage cascode mirror: its diode's gate is the cascode's drain. Both devices stay saturated only if VSG of the mirror exceeds both saturation voltages plus their margins. At ff, 110 C the LVT mirror's VSG is 0.87 V and its VDSAT 0.52 V, which left 74 mV for the cascode's 0.28 V VDSAT at 1.62 V. The output, replica and reference cascodes are now three times wider (18/1 um units), which brought their VDSAT to about 0.15 V, and every bank device kept at least 73 mV (the same scratch bench, eight corners).
 
 ## The wide core PMOS's cascode could not share vcp
 On vcp, xpwc was in triode at ff, 110 C, 1.62 V by 66 to 229 mV, whatever its width, since an LVT cascode gate at vcp sits too far below the NMOS diode's gate VGN. Four attempts failed: the gate on d2, a standard-VT device at vcp (it squeezed xpw at slow_cold and killed the loop there), the gate at VSS (no margin at ff and hot), and the gate on the diode's source s1. The last passed every headroom check but raised the supply sensitivity from 0.54 % to 5.1 % (supply bench, slow_cold), because a ground-referred cascode gate lets xpw's drain follow VDD. xpwc now has its own VDD-referred line vcq, a standard-VT diode fed with a quarter of the core current, whose gate drive exceeds the LVT cascode's by the difference of the two thresholds. xpwc and xpw then kept 78 and 66 mV or more at all eight corners.
 
 ## Start-up took 35 us at slow_cold without a pull on vcq
-With the injector on vcp removed (vcp no longer gates the core), the loop stayed at zero current for about 35 us after a 1 us ramp at slow_cold. At zero current vcq rests about 0.36 V below VDD, which holds xpwc off. A second injector stack pulls vcq, as the old one pulled vcp, and the loop starts within about 1 us again (debug bench, slow_cold).
+With the injector on vcp removed (vcp no longer gates the core), the loop stayed at zero current for about 35 us after a 1 us ramp at slow_cold. At zero current vcq rests about 0.36 V below VDD, which holds xpwc off. A second injector stack pulls vcq, as the old one pulled vcp, and the loop starts within about 1 us again (a scratch copy of the main bench with inner nodes saved, slow_cold).
 
 ## The sunk replica's dump kicked vcn
 The new dump for the sunk replica is an NMOS follower, which holds RN near 0.5 to 0.7 V. With its gate on vcn, each selection change stepped its gate charge into vcn and put a spike of up to 19 % on IN1 and IN2 (testmux, slow_cold, SEL 6 to 0). Its gate now sits behind 365 kOhm and 3.6 pF. test_disturb fell to 0.16 % with 1 pF and to 0.052 % with 3.6 pF (testmux, slow_cold, schematic).
 
 ## Output current fell to 19.58 uA after the repairs
 Moving xpwc onto vcq lowered the wide PMOS's VSD, and the loop doubles the mirror error, so the outputs read 19.58 uA at tt. Rs was shortened from 4 x 10 um to 4 x 9.82 um, which gave 20.01 uA (main bench, tt, schematic and extracted core and bank alike).
+
+## The block stayed off after a supply dip or a 30 ns EN glitch
+The reviewer's dip bench took the supply from 1.8 V to 0 V for 10 us and back: the timer capacitor kept 0.5 to 0.7 V, the keeper restored it as the supply returned, and the loop never restarted (tt, slow_cold). A 30 ns low pulse on EN emptied VGN through the kill device but left the timer nearly charged, with the same result. The run-out timer only listened to OFF and KICK. The timer reset now also takes cond, so a loop that stops for any reason resets the timer and rearms the injectors, the detect and the bypass. That needs the sense on all the time, so it now compares a 1/16 copy with a chain of 24 devices of 0.5/20 um (about 0.1 uA) instead of being switched off. istart became 0.11 to 0.15 uA at the three corners (main bench, schematic), and every dip and glitch case settled within 0.29 % (reviewer's benches, schematic).
