@@ -57,26 +57,26 @@ Every conducting mirror and cascode keeps at least 57 mV. The tightest are the s
 
 ## Crossings
 
-`make crossings` ran main, startup, enable, pdkick, supply and gmrs at the five crossings, with giabo_core and giabo_bank extracted, in the run of the revision that adds this file (before the bank's replica pin was rerouted, which moves none of these figures). testmux ran at the crossings after that reroute. Rows that the specification sets at tt alone (main_typical, supply_current, gm_rs_reference) are printed there but are information only.
+`make crossings` ran main, startup, enable and pdkick at the five crossings with the final start-up section, and supply, gmrs and testmux before its last change (the sense kept on to rearm the timer). That change touches only start-up devices, so we expect it to move none of their figures, but they were not run again. giabo_core and giabo_bank were simulated from their extracted layouts throughout. Rows that the specification sets at tt alone (main_typical, supply_current, gm_rs_reference) are printed there but are information only.
 
 | Row | Limit | Worst at the crossings | Where |
 |---|---|---|---|
 | main_corners | 10 to 40 uA | 18.11 to 29.50 uA | ss_hot, ff_hot_lowv |
-| startup_current | at most 1 uA | 0.00015 uA | ff_hot_highrc |
+| startup_current | at most 1 uA | 0.253 uA | ff_cold |
 | gm_rs | within 10 % | -4.59 % | ss_cold_lowrc, 110 C |
 | supply_sensitivity | at most 3 % (stretch 1 %) | 0.586 % | ff_hot_lowv |
-| startup_ramp | at most 1 % | 0.0075 % | ff_hot_highrc, 100 us |
-| startup_enable | at most 1 % | 0.0051 % | ss_hot |
-| startup_reenable | at most 1 % | 0.0012 % | ff_hot_highrc |
+| startup_ramp | at most 1 % | 0.022 % | ss_hot, 1 us |
+| startup_enable | at most 1 % | 0.0057 % | ss_hot |
+| startup_reenable | at most 1 % | 0.0020 % | ff_hot_highrc |
 | output_spread | at most 0.5 % | 0.142 % | ff_hot_lowv |
-| pd_supply_current | at most 2 uA | 0.350 uA | ff_hot_highrc |
+| pd_supply_current | at most 2 uA | 0.348 uA | ff_hot_highrc |
 | pd_outputs_off | at most 0.1 uA | 0.0057 uA | ff_hot_highrc |
-| pd_restart | at most 1 % | 0.0036 % | ss_hot |
+| pd_restart | at most 1 % | 0.0037 % | ss_hot |
 | kick_hold | at most 0.1 uA | 0.0056 uA | ff_hot_highrc |
-| kick_restart | at most 1 % | 0.0035 % | ss_hot |
+| kick_restart | at most 1 % | 0.0036 % | ss_hot |
 | test_tracking | at most 2 % | 0.146 % | ss_cold_lowrc |
 | test_disturb | at most 0.2 % | 0.057 % | ff_cold |
 
-No row was missed at a crossing. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
+No row was missed at a crossing. The start-up current is highest at ff_cold, where the sense's weak chain, whose gates sit at VDDS, conducts most. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
 
 Before the repairs, the same crossings found the start-up current at 1.01 uA with only part of the start-up devices counted (ff, -20 C, 1.98 V), five devices out of saturation at ff, 110 C and 1.62 V, and kick_hold at 0.110 uA at ff_hot_highrc. The design review table lists each with its fix.
