@@ -130,25 +130,25 @@ A reading of the first cut's netlists and operating points at the corners and at
      - breaks startup_current
      - Every start-up device runs from the core's own port VDDS. Once the bypass timer runs out, the supply detect and the timer's charge path are switched off and a keeper holds the timer. The sense stays on against a chain of 24 devices of 0.5/20 um, about 0.1 uA. Logic devices on VDDS are 1 um long, since at 0.15 um they leaked 0.4 uA at fast_hot.
      - main, which reads istart_ua as the current of VDDS through vstart
-     - startup_current worst RESULT_R1
+     - startup_current worst 0.152 uA (fast_hot), against 1.37 to 2.43 uA before; 0.253 uA at the crossing ff_cold (``make crossings``).
    * - R2
      - vcn and vcp were set by the core current through resistors, so vcn moved from 1.12 V to 1.45 V between slow_cold and fast_hot and put the sink's cascodes and the bank's reference cascode in triode at fast_hot and at ff, 110 C, 1.62 V.
      - breaks the headroom rule; thin margin on supply_sensitivity
      - vcp is an LVT diode at about twice the output mirrors' current density, and the bank's cascodes are three times wider. vcs, an NMOS diode, biases the sink's cascodes, and vcn sits a 12 kOhm step above it for the core and bank. The core's wide PMOS has its own line vcq, from a standard-VT diode, since no cascode on vcp kept it and xpw saturated at ff, 110 C, 1.62 V (four attempts, in the design notes).
      - ``make oppoints``, schematic, three corners and five crossings; supply at the three corners
-     - Every conducting mirror and cascode keeps at least 57 mV of VDS - VDSAT (the corner and crossing results). supply_sensitivity worst RESULT_R2
+     - Every conducting mirror and cascode keeps at least 57 mV of VDS - VDSAT (the corner and crossing results). supply_sensitivity worst 0.59 % (fast_hot), which also meets the 1 % stretch, against 1.67 % before.
    * - R3
      - The power-down pull-up on giabo_bank's filtered gate leaked 16 nA at fast_hot, so IP1 read 29.81 uA against IN1's 30.23 uA. giabo_sink had the same form.
      - 1.4 % systematic error
      - No pull sits on a filtered gate. The timer holds the bypass switches on while off or kicked, so the filtered gates follow the references, whose pulls are 1 um long.
      - main, row output_spread of our own (largest less smallest output over the mean, at most 0.5 %)
-     - output_spread worst RESULT_R3
+     - output_spread worst 0.138 % (slow_cold); 0.142 % at ff, 110 C, 1.62 V (row output_spread_hot_lowv).
    * - R4
      - The sourced replica's dump held RP near 1.1 V, so its cascode was 18 mV from triode at slow_cold and in triode at ff, 110 C, 1.62 V.
      - breaks test_tracking at a crossing
      - The sourced dump is a wide NMOS diode (RP 0.61 to 1.04 V over the eight corners), and the sunk dump an NMOS follower whose gate sits behind 365 kOhm and 3.6 pF from vcn (RN 0.48 to 0.72 V). Without that filter the follower's gate charge put a 19 % spike on IN1 at slow_cold.
      - testtrack, row test_tracking_mismatch of our own: 30 mismatch samples at tt, every one within 2 %; testmux at the corners and crossings
-     - test_tracking_mismatch worst RESULT_R4
+     - test_tracking_mismatch worst 0.80 % (tt); test_tracking worst 0.11 % (slow_cold) and 0.146 % at the crossings.
    * - R5
      - main, gmrs and noise read device probes, which an extracted netlist renames.
      - benches fail on the drawn blocks
@@ -160,7 +160,7 @@ A reading of the first cut's netlists and operating points at the corners and at
      - breaks kick_hold at a crossing
      - VPR and the sink's reference line are pulled to their rails under KICK as under PD.
      - pdkick at the corners and crossings (``make crossings``)
-     - kick_hold 0.0056 uA at that crossing (crossing run); worst at the corners RESULT_R6
+     - kick_hold 0.0056 uA at that crossing (crossing run); worst at the corners 0.0056 uA (fast_hot, also at 1.62 V in row kick_hold_hot_lowv).
    * - R7
      - ``signoff sim ... pdkick --corner slow_cold`` reported pd_iq_ua and pd_iout_ua as not measured, since real leakage figures looked as if they lacked a unit prefix.
      - rows judged differently by one bench and by the whole run

@@ -19,38 +19,50 @@ Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers 
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), in the run `signoff run signoff/giabo.toml` of the revision that adds this table. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
+giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The run is `make test` on a clean clone of the revision that adds this table (CI's own sequence), which took 22.5 minutes on 8 cores. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output current, typical | 19.4 to 20.6 uA | 20.23 uA | tt |
-| Output current, every corner | 10 to 40 uA | 14.21 to 30.23 uA | slow_cold, fast_hot |
-| Supply current less delivered outputs | at most 100 uA | 93.1 uA | tt |
-| Start-up branch current, live | at most 1 uA | 0.61 uA | fast_hot |
-| gm Rs change from typical | within 10 % | -1.86 % | fast_hot, -20 C |
-| Supply sensitivity, 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 1.67 % | fast_hot |
-| Start-up error 50 us after 1.62 V, 1 us and 100 us ramps | at most 1 % | 0.082 % | slow_cold, 1 us |
-| Start-up error 50 us after EN | at most 1 % | 0.087 % | slow_cold |
-| Core loop gain | at most -2 dB | -4.85 dB | fast_hot |
-| Output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 6.88 nA | fast_hot |
-| Test pin against selected output | within 2 % | 0.14 % | fast_hot |
-| Output change on a selection change | at most 0.2 % | 0.026 % | fast_hot |
-| Sigma of any output pair, 30 samples | at most 1 % | 0.58 % (IP1 to IN2) | tt |
+| Output current, typical | 19.4 to 20.6 uA | 19.96 uA | tt |
+| Output current, every corner | 10 to 40 uA | 14.08 to 29.66 uA | slow_cold, fast_hot |
+| Supply current less delivered outputs | at most 100 uA | 92.7 uA | tt |
+| Start-up devices' current, live | at most 1 uA | 0.152 uA | fast_hot |
+| gm Rs change from typical | within 10 % | -1.47 % | fast_hot, 110 C |
+| Supply sensitivity, 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 0.59 %, stretch met | fast_hot |
+| Start-up error 50 us after 1.62 V, 1 us and 100 us ramps | at most 1 % | 0.039 % | slow_cold, 1 us |
+| Start-up error 50 us after EN | at most 1 % | 0.012 % | slow_cold |
+| Core loop gain | at most -2 dB | -5.11 dB | fast_hot |
+| Output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 6.70 nA, stretch met | fast_hot |
+| Test pin against selected output | within 2 % | 0.11 % | slow_cold |
+| Output change on a selection change | at most 0.2 % | 0.051 % | slow_cold |
+| Sigma of any output pair, 30 samples | at most 1 % | 0.58 % (IP3 to IN2) | tt |
 | Model against extracted transistors | within 3 % | not built | |
 | Logic testbench and flow | | not built | |
 
-Our own rows, from reading the plan, are in the same run:
+Our own rows are in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Error 50 us after EN returns from 1 us low | at most 1 % | 0.10 % | slow_cold |
-| Supply current with PD set | at most 2 uA | 0.50 uA | fast_hot |
-| Outputs and test pin with PD set | at most 0.1 uA | 0.033 uA | fast_hot |
-| Error 50 us after PD is cleared | at most 1 % | 0.11 % | slow_cold |
-| Outputs and test pin while KICK is set | at most 0.1 uA | 0.093 uA | fast_hot |
-| Error 50 us after KICK is released | at most 1 % | 0.0036 % | fast_hot |
+| Spread of the six outputs | at most 0.5 % | 0.138 % | slow_cold |
+| Spread of the six outputs, ff, 110 C, 1.62 V | at most 0.5 % | 0.142 % | fast_hot at 1.62 V |
+| Error 50 us after EN returns from 1 us low | at most 1 % | 0.0016 % | slow_cold |
+| Supply current with PD set | at most 2 uA | 0.35 uA | fast_hot |
+| Outputs and test pin with PD set | at most 0.1 uA | 0.0056 uA | fast_hot |
+| Error 50 us after PD is cleared | at most 1 % | 0.013 % | slow_cold |
+| Outputs and test pin while KICK is set | at most 0.1 uA | 0.0056 uA | fast_hot, also at 1.62 V |
+| Error 50 us after KICK is released | at most 1 % | 0.013 % | slow_cold |
+| Test pin against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 0.80 % | tt |
+| Start-up error after a 1 us ramp, every one of 30 mismatch samples | at most 1 % | 0.096 % | slow_cold |
+| Sigma of any output pair, 30 samples, slow_cold and fast_hot | at most 1 % | 0.70 % (IP3 to IN2) | slow_cold |
 
-What is not met or not built yet is listed in signoff/pending, which CI prints.
+Each drawn block has a configuration of its own, run in the same CI sequence, with zero DRC errors and an LVS match:
+
+| Block | Row | Limit | Worst | Area |
+|---|---|---|---|---|
+| giabo_core | Current of both loop branches | 12 to 36 uA | 14.23 to 29.78 uA (slow_cold, fast_hot) | 40641 um2 |
+| giabo_bank | Each output and the replica against twice the feed | within 1 % | 0.103 % (fast_hot) | 41896 um2 |
+
+The corners, the five crossings of the specification's ranges and the headroom of every mirror are in doc/corners.md. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Pins
 
