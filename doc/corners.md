@@ -12,7 +12,7 @@ The three sign-off corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, h
 
 ## Headroom of every mirror and cascode
 
-`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA, from the run of the revision that adds this file. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
+`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA. It was run before the last change to the start-up section (the sense kept on to rearm the timer), which changed no mirror, cascode or bias device. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
 
 | Device | Worst VDS - VDSAT (mV) | Where |
 |---|---|---|
