@@ -19,7 +19,7 @@ Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers 
 
 ## Results
 
-giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The run is `make test` on a clean clone of the revision that adds this table (CI's own sequence), which took 22.5 minutes on 8 cores. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
+giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The run is `make test` on a clean clone of the revision that adds this table (CI's own sequence). It took 17.4 minutes on 8 cores with the machine otherwise idle, and 22.5 minutes in an earlier run that shared the cores with two other simulations; both gave the same figures. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
