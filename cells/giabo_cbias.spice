@@ -18,7 +18,7 @@ xnd VCS VCS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.7 nf=1 ad=0.16 as=0.16 pd=
 
 * vcq for the cascode of the core's wide PMOS, a standard-VT diode at a quarter of the core NMOS current
 * Its gate drive exceeds the LVT cascode's by the difference of the two thresholds, which holds
-* the wide PMOS's drain about 0.35 V below VDD at every corner.
+* the wide PMOS's drain 0.35 to 0.5 V below VDD over the corners and crossings.
 xnq VCQ VGN sq VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrq sq VSS VSS sky130_fd_pr__res_high_po w=0.69 l=120
 xpq VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2

@@ -63,3 +63,6 @@ The reviewer's dip bench took the supply from 1.8 V to 0 V for 10 us and back: t
 
 ## Choosing the planted start-up fault
 A narrower injector is no slip, since the injectors are already 0.5 um wide, so three wiring slips were tried on the drawn blocks (scratch copies of the layout script, `signoff sim ... startup` at the three corners). The injector on the PMOS gate line wired to OFF instead of OFF_B leaves the loop dead at tt and slow_cold, so the bench gives no figure there, only failed measures. We wanted a slip that the row misses with a figure, since a run that gives no value is no clean catch. The injector on vcq wired to OFF delays the start by about 30 us at slow_cold, but the outputs still settled to 0.24 % by the read. The filter bypass switches of giabo_bank taking their gates from the wrong phase (the PMOS from FAST, the NMOS from FAST_B) leave the bypass open while the timer runs, and startup_ramp read 7.48 % at slow_cold with a 1 us ramp. That slip is the planted fault (tests/faults/bypass_phase.patch).
+
+## The replica pin coupled into IP1 once the bank was extracted
+test_disturb read 0.052 % on the schematic but 13.4 % on IP1 and about 0.4 % on IP2 to IP4 with the extracted bank (testmux, tt, SEL 4 to 5). The replica's drain RP, which steps by a few hundred millivolts in nanoseconds when the test mux switches it, ran the full width of the cell beside the IP1 and VPR buses: 18 fF to IP1, 19 fF to VPR and 6 fF to the replica's cascode line. A second path ran from the replica's mirror drain into IP4's. RP is now a short met3 line between the replica's own cascodes, the buses are reordered so that the replica's cascode line sits between the rails, and a VDD shield track separates the replica's drain track from the outputs'. RP to IP1 then extracted to nothing, and test_disturb read at most 0.011 % on IP1 to IP4 (testmux, three corners, extracted bank).
