@@ -1,4 +1,4 @@
-* giabo noise shares: each main device's share of the output noise power from 10 kHz to 10 MHz
+* giabo noise shares: each device's share of the output noise power from 10 kHz to 10 MHz
 
 .include ../cells/giabo.spice
 .param vdd=1.8
@@ -112,6 +112,8 @@ if live
       echo "the operating point of this .noise is not the settled state of the transient"
       echo "inoise_na = failed"
     else
+      * every vector of the integrated plot, read by scripts/noise_shares.py
+      print all > noise_ip{$k}.txt
       echo "inoise_na = $&inoise_na"
       echo "share_output_pct = $&share_output_pct"
       echo "share_cascode_pct = $&share_cascode_pct"
@@ -194,6 +196,8 @@ if live
       echo "the operating point of this .noise is not the settled state of the transient"
       echo "inoise_na = failed"
     else
+      * every vector of the integrated plot, read by scripts/noise_shares.py
+      print all > noise_in{$k}.txt
       echo "inoise_na = $&inoise_na"
       echo "share_output_pct = $&share_output_pct"
       echo "share_cascode_pct = $&share_cascode_pct"

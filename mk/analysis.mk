@@ -25,7 +25,8 @@ crossings: ctrl
 	signoff sim sim/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		-j $(ANALYSIS_JOBS) --out $(ANALYSIS_OUT)/crossings
 
-# noise share of each main device, which @-probes need the schematic for
+# every instance's share of each output's noise, from the schematic, which keeps the device names
 noise-shares: ctrl
 	signoff sim sim/schematic.toml noise_shares --schematic --corner tt --out $(ANALYSIS_OUT)/noise_shares
-	grep -E '^output |^inoise_na = |^share_' $(ANALYSIS_OUT)/noise_shares/spec/noise_shares/tt/run.log
+	python3 scripts/noise_shares.py $(ANALYSIS_OUT)/noise_shares/spec/noise_shares/tt > $(ANALYSIS_OUT)/noise_shares/shares.md
+	cat $(ANALYSIS_OUT)/noise_shares/shares.md

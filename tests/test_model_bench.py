@@ -1,0 +1,236 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+READS = [entry[2] for entry in model_bench.SCHEDULE if entry[0] == "read"]
+
+
+def decade_points(low, high, per_decade):
+    count = round(per_decade * math.log10(high / low))
+    return [low * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+class Integration(unittest.TestCase):
+    def test_white_density(self):
+        frequencies = decade_points(1e4, 1e7, 20)
+        total = model_bench.integrate_power_law(frequencies, [4e-18] * len(frequencies))
+        self.assertAlmostEqual(total / (4e-18 * (1e7 - 1e4)), 1, places=9)
+
+    def test_flicker_density(self):
+        frequencies = decade_points(1e4, 1e7, 20)
+        total = model_bench.integrate_power_law(frequencies, [1e-12 / f for f in frequencies])
+        self.assertAlmostEqual(total / (1e-12 * math.log(1e3)), 1, places=9)
+
+    def test_square_law_density(self):
+        # S = f^2 integrates to f^3 / 3, which a trapezoid would overstate by a few percent
+        frequencies = [1.0, 2.0, 4.0]
+        total = model_bench.integrate_power_law(frequencies, [f * f for f in frequencies])
+        self.assertAlmostEqual(total, (64 - 1) / 3, places=9)
+
+    def test_frequencies_out_of_order_fail(self):
+        with self.assertRaises(BenchError):
+            model_bench.integrate_power_law([1e4, 1e3], [1.0, 1.0])
+
+    def test_short_spectrum_fails(self):
+        with self.assertRaises(BenchError):
+            model_bench.integrate_power_law([1e4], [1.0])
+
+
+class CornerFrequency(unittest.TestCase):
+    def test_single_pole(self):
+        frequencies = decade_points(10, 1e7, 20)
+        pole = 2e4
+        magnitude = [3.0 / math.sqrt(1 + (f / pole) ** 2) for f in frequencies]
+        self.assertAlmostEqual(model_bench.corner_frequency(frequencies, magnitude) / pole, 1, delta=0.01)
+
+    def test_flat_transfer_fails(self):
+        with self.assertRaises(BenchError):
+            model_bench.corner_frequency([10, 100, 1000], [1.0, 1.0, 0.9])
+
+
+class Slope(unittest.TestCase):
+    def test_sign_and_scale(self):
+        # 10 uA at the middle, rising 0.2 uA over 0.2 V, is +10 % per volt
+        self.assertAlmostEqual(model_bench.slope(9.9, 10.1, 10.0, 0.2), 0.1)
+        self.assertAlmostEqual(model_bench.slope(10.1, 9.9, 10.0, 0.2), -0.1)
+
+
+def circuit(functional, **changes):
+    """Transistor currents at every read: the functional values, PD and KICK and EN off, selections on ITEST."""
+    reads = {}
+    for name in READS:
+        values = list(functional) + [0.0]
+        if name in ("pd", "kick", "en_low"):
+            values = [0.0] * 7
+        elif name in model_bench.SELECTED:
+            values[6] = functional[model_bench.SELECTED[name]]
+        reads[name] = values
+    for name, values in changes.items():
+        reads[name] = values
+    return reads
+
+
+class Comparison(unittest.TestCase):
+    functional = [20.0, 20.0, 20.0, 20.0, -21.0, -21.0]
+
+    def model(self):
+        transistors = circuit(self.functional)
+        return {name: [abs(value) for value in values] for name, values in transistors.items()}
+
+    def test_equal_is_zero(self):
+        table = model_bench.errors(self.model(), circuit(self.functional))
+        self.assertTrue(all(row[4] == 0 for row in table))
+
+    def test_known_error_of_sunk_output(self):
+        transistors = circuit(self.functional)
+        transistors["sel3"] = list(transistors["sel3"])
+        transistors["sel3"][4] = -21.42
+        result = model_bench.worst(model_bench.errors(self.model(), transistors))
+        error, read = result["in1"]
+        self.assertAlmostEqual(error, 100 * 0.42 / 21.0)
+        self.assertEqual(read, "sel3")
+
+    def test_test_pin_against_selected_output(self):
+        transistors = circuit(self.functional)
+        transistors["sel5"] = list(transistors["sel5"])
+        transistors["sel5"][6] = -20.79
+        error, read = model_bench.worst(model_bench.errors(self.model(), transistors))["itest"]
+        self.assertAlmostEqual(error, 100 * 0.21 / 21.0)
+        self.assertEqual(read, "sel5")
+
+    def test_worst_in_both_orders(self):
+        for first, second in ((0.3, 0.6), (0.6, 0.3)):
+            transistors = circuit(self.functional)
+            transistors["sel1"] = [20.0 + first] + list(transistors["sel1"][1:])
+            transistors["pd_release"] = [20.0 + second] + list(transistors["pd_release"][1:])
+            error, read = model_bench.worst(model_bench.errors(self.model(), transistors))["ip1"]
+            self.assertAlmostEqual(error, 100 * max(first, second) / 20.0)
+            self.assertEqual(read, "sel1" if first > second else "pd_release")
+
+    def test_current_left_on_in_power_down(self):
+        transistors = circuit(self.functional)
+        transistors["pd"] = [2.0] + [0.0] * 6
+        error, read = model_bench.worst(model_bench.errors(self.model(), transistors))["ip1"]
+        self.assertAlmostEqual(error, 10.0)
+        self.assertEqual(read, "pd")
+
+    def test_circuit_left_off_reads_full_error(self):
+        transistors = circuit([20.0, 20.0, 0.0, 20.0, -21.0, -21.0])
+        error, read = model_bench.worst(model_bench.errors(self.model(), transistors))["ip3"]
+        self.assertAlmostEqual(error, 100.0)
+
+    def test_model_outside_range_gives_no_table(self):
+        model = self.model()
+        model["functional"] = [20.0, 20.0, 0.001, 20.0, 21.0, 21.0, 0.0]
+        self.assertIsNone(model_bench.errors(model, circuit(self.functional)))
+
+    def test_missing_model_read_fails(self):
+        model = self.model()
+        del model["kick"]
+        with self.assertRaises(BenchError):
+            model_bench.errors(model, circuit(self.functional))
+
+
+class Reading(unittest.TestCase):
+    def test_measured(self):
+        values = model_bench.read_measured("measured iloop 2.05e-05\nother line\n", ["iloop"])
+        self.assertEqual(values["iloop"], 2.05e-05)
+
+    def test_missing_measure_fails(self):
+        with self.assertRaises(BenchError):
+            model_bench.read_measured("measured vgn 0.61\n", ["vgn", "iloop"])
+
+    def test_garbled_measure_fails(self):
+        with self.assertRaises(BenchError):
+            model_bench.read_measured("measured iloop 2.0e-05x\n", ["iloop"])
+
+    def test_model_log(self):
+        reads, noise = model_bench.read_model_log((CASES / "model_tb_run.log").read_text())
+        self.assertEqual(sorted(reads), sorted(READS))
+        self.assertEqual(reads["sel5"][6], 20.9)
+        self.assertEqual(reads["pd"], [0.0] * 7)
+        self.assertEqual(noise[4], 7.25)
+
+    def test_model_log_without_end_fails(self):
+        text = (CASES / "model_tb_run.log").read_text().replace("model_tb: end\n", "")
+        with self.assertRaises(BenchError):
+            model_bench.read_model_log(text)
+
+    def test_model_log_garbled_fails(self):
+        text = (CASES / "model_tb_run.log").read_text().replace("read 3 20.", "read 3 2O.")
+        with self.assertRaises(BenchError):
+            model_bench.read_model_log(text)
+
+    def test_model_log_short_read_fails(self):
+        lines = (CASES / "model_tb_run.log").read_text().splitlines()
+        text = "\n".join(line for line in lines if not line.startswith("read 11 ")) + "\n"
+        with self.assertRaises(BenchError):
+            model_bench.read_model_log(text)
+
+    def test_columns_missing_file_fails(self):
+        with self.assertRaises(BenchError):
+            model_bench.read_columns(CASES / "no_such_spectrum.txt", [0, 1])
+
+    def test_columns_garbled_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "spectrum.txt"
+            path.write_text(" 1.0e4 2.0e-9\n 1.1e4 nan?\n")
+            with self.assertRaises(BenchError):
+                model_bench.read_columns(path, [0, 1])
+
+
+class Header(unittest.TestCase):
+    text = "* tt\n.include models.spice\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+
+    def test_supply_and_temperature_set(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "header.spice"
+            path.write_text(self.text)
+            result = model_bench.corner_header(path, 1.7, 42.0)
+        self.assertIn(".temp 42\n", result)
+        self.assertIn(".param vdd=1.7\n", result)
+        self.assertNotIn("1.8", result)
+
+    def test_two_temperature_lines_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "header.spice"
+            path.write_text(self.text + ".temp 80\n")
+            with self.assertRaises(BenchError):
+                model_bench.corner_header(path, 1.7, 42.0)
+
+
+class Stimulus(unittest.TestCase):
+    def test_word_bits_msb_first(self):
+        saved = model_bench.SCHEDULE
+        try:
+            model_bench.SCHEDULE = [("word", 100.0, 0b10010), ("read", 120.0, "functional")]
+            _, tdi, tld, _ = model_bench.stimulus()
+        finally:
+            model_bench.SCHEDULE = saved
+        # bit 4 (1) from 100 us, bit 3 (0) from 101 us, bit 1 (1) from 103 us
+        self.assertIn("100.0010u {vdd}", tdi)
+        self.assertIn("101.0010u 0", tdi)
+        self.assertNotIn("101.0010u {vdd}", tdi)
+        self.assertIn("103.0010u {vdd}", tdi)
+        self.assertIn("105.0010u {vdd}", tld)
+
+    def test_schedule_out_of_order_fails(self):
+        saved = model_bench.SCHEDULE
+        try:
+            model_bench.SCHEDULE = [("read", 100.0, "functional"), ("word", 90.0, 1)]
+            with self.assertRaises(BenchError):
+                model_bench.stimulus()
+        finally:
+            model_bench.SCHEDULE = saved
+
+
+if __name__ == "__main__":
+    unittest.main()
