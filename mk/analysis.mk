@@ -5,8 +5,11 @@ CROSSING_BENCHES := main startup enable testmux pdkick supply gmrs
 OPPOINT_CELLS := $(foreach cell,core cbias bank sink,cells/giabo_$(cell).spice)
 ANALYSIS_JOBS := 2
 ANALYSIS_OUT ?= build/signoff
+PLOT_SUPPLIES := 1.62,1.68,1.74,1.8,1.86,1.92,1.98
+PLOT_TEMPERATURES := -20,-10,0,10,20,30,40,50,60,70,80,90,100,110
+PLOT_JOBS := 4
 
-.PHONY: oppoints crossings noise-shares
+.PHONY: oppoints crossings noise-shares plots
 
 bench/oppoints.sp: scripts/oppoints.py $(OPPOINT_CELLS)
 	python3 scripts/oppoints.py deck $@
@@ -30,3 +33,14 @@ noise-shares: ctrl
 	signoff sim sim/schematic.toml noise_shares --schematic --corner tt --out $(ANALYSIS_OUT)/noise_shares
 	python3 scripts/noise_shares.py $(ANALYSIS_OUT)/noise_shares/spec/noise_shares/tt > $(ANALYSIS_OUT)/noise_shares/shares.md
 	cat $(ANALYSIS_OUT)/noise_shares/shares.md
+
+# datasheet curves in doc/, from the whole circuit with the core and bank extracted
+# Away from tt, main_typical and supply_current miss and signoff exits 1, so its status is ignored
+# here. scripts/plots.py fails on any corner, point or waveform that a run did not write.
+plots: ctrl layout
+	-signoff sim sim/plots.toml main --corner tt,slow_cold,fast_hot --at vdd=$(PLOT_SUPPLIES) \
+		-j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/plots/supply
+	-signoff sim sim/plots.toml main --corner tt --at temp=$(PLOT_TEMPERATURES) --at vdd=1.8 \
+		-j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/plots/temperature
+	-signoff sim sim/plots.toml wave_startup wave_noise --corner tt -j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/plots/waves
+	python3 scripts/plots.py $(ANALYSIS_OUT)/plots doc --vdd=$(PLOT_SUPPLIES) --temp=$(PLOT_TEMPERATURES) --temp-vdd=1.8

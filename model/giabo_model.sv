@@ -4,9 +4,9 @@
 // Each output is the core's branch current times its mirror ratio. The core current
 // and each ratio move linearly with supply about the fit point, and the core current
 // also with temperature. After a start from the supply crossing 1.62 V, from EN or
-// from the release of KICK, the outputs stay off for the loop's delay, sit at the
-// core's error while the filter bypass is on, and then settle with the filter's time
-// constant. The serial register is the RTL of giabo_ctrl, so a testbench drives the
+// from the release of KICK, the outputs stay off for the start delay (the sunk ones
+// a little longer), sit at their error while the filter bypass is on, and then settle
+// with the filter's time constant. The serial register is the RTL of giabo_ctrl, so a testbench drives the
 // test port exactly as a tester does. The defaults are design targets; the model
 // bench sets every parameter from block runs at its corner.
 
@@ -50,6 +50,7 @@ module giabo_model #(
     parameter real DELAY_ENABLE_US = 2.0,
     parameter real BYPASS_ENABLE_US = 5.0,
     parameter real ERROR_ENABLE = 0.0,
+    parameter real SUNK_LAG_US = 0.0,
     parameter real FILTER_SOURCED_US = 8.0,
     parameter real FILTER_SUNK_US = 8.0,
 
@@ -119,9 +120,9 @@ module giabo_model #(
     end
 
     // Start-up shape
-    function automatic real settled(input real filter_us);
+    function automatic real settled(input real filter_us, input real lag_us);
         real age;
-        age = $realtime - start_time;
+        age = $realtime - start_time - 1e3 * lag_us;
         if (!running || age < delay_ns)
             return 0.0;
         if (age < bypass_ns)
@@ -147,8 +148,8 @@ module giabo_model #(
         real sourced;
         real sunk;
         core = core_ua(vdd, temp);
-        sourced = settled(FILTER_SOURCED_US);
-        sunk = settled(FILTER_SUNK_US);
+        sourced = settled(FILTER_SOURCED_US, 0.0);
+        sunk = settled(FILTER_SUNK_US, SUNK_LAG_US);
 
         ip1 = mirror(RATIO_1, RATIO_PER_V_1, vdd) * core * sourced;
         ip2 = mirror(RATIO_2, RATIO_PER_V_2, vdd) * core * sourced;

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """gm of the core's unit PMOS times Rs, on whatever netlist of giabo_core signoff hands over."""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from command_bench import BenchError, environment
 
 # Typical gm times Rs, read by this bench on the extracted core at tt and 27 C. Record it again whenever
 # the core changes, since gm_rs is taken against it.
@@ -19,10 +20,6 @@ UNIT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 STRIP_MODEL = "sky130_fd_pr__res_high_po"
 LIVE_UA = (10.0, 40.0)
 OUTPUTS = ["ip1", "ip2", "ip3", "ip4", "in1", "in2"]
-
-
-class BenchError(Exception):
-    pass
 
 
 class Device:
@@ -232,13 +229,6 @@ def figures(outputs, vrs, gm, irs):
         "gm_rs": gm_total * rs,
         "dev_pct": 100 * (gm_total * rs / GM_RS_TYPICAL - 1),
     }
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set; run this bench through signoff")
-    return value
 
 
 def main():

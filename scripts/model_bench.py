@@ -2,12 +2,13 @@
 """Giabo's real-number model, fitted from block runs at this corner and compared with the whole circuit."""
 
 import math
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from command_bench import BenchError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = ["ip1", "ip2", "ip3", "ip4", "in1", "in2"]
@@ -44,10 +45,6 @@ SCHEDULE = [
 SELECTED = {"sel1": 0, "sel2": 1, "sel3": 2, "sel4": 3, "sel5": 4, "sel6": 5}
 
 NGSPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-
-
-class BenchError(Exception):
-    pass
 
 
 # Numbers
@@ -206,7 +203,8 @@ def corner_header(header, vdd, temp):
 
 
 def core_deck(vdd, start):
-    """Core and cascode bias alone. A start run also pulses OFF, reads the start and writes the VGN noise."""
+    """Core and cascode bias. A start run loads them with the bank, sink and test mux, pulses OFF,
+    reads the outputs' start and writes the VGN noise."""
     if start:
         off = "pwl(0 0 60u 0 60.001u {vdd} 62u {vdd} 62.001u 0)"
         off_b = "pwl(0 {vdd} 60u {vdd} 60.001u 0 62u 0 62.001u {vdd})"
@@ -237,12 +235,6 @@ def core_deck(vdd, start):
         "",
         "xdut vddl vdd vss vgn vgn vgp vcn vcq off off_b kick kick_b fast fast_b giabo_core",
         "xbias vdd vss vgn vgp vcn vcp vcs vcq giabo_cbias",
-        "",
-        "* the bank's and sink's bypass gates on FAST and FAST_B, and the top level's wire loads",
-        "xbn1 0 fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xbn2 0 fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xbp1 vdd fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2",
-        "xbp2 vdd fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2",
         "cwvgn vgn 0 60f",
         "cwvcn vcn 0 60f",
         "cwvcp vcp 0 60f",
@@ -250,8 +242,31 @@ def core_deck(vdd, start):
         "cwfast fast 0 40f",
         "cwfastb fast_b 0 40f",
         "",
+    ]
+    if start:
+        lines += [
+            "* the blocks on the core's lines, with nothing selected, and their next stages at 0.7 V",
+            "xbank vdd vss vgn vcn vcp fast fast_b off_b kick_b vpr ip1 ip2 ip3 ip4 rp giabo_bank",
+            "xsink vdd vss vpr vcs vcp fast fast_b off kick in1 in2 rn giabo_sink",
+            "xtmux vdd vss vcn rp rn vss vss vss vss vss vss itest giabo_tmux",
+            "cwvpr vpr 0 60f",
+            "cwrp rp 0 30f",
+            "cwrn rn 0 30f",
+        ]
+        for index, pin in enumerate(OUTPUTS + ["itest"], start=1):
+            lines += [f"vl{index} l{index} 0 0.7", f"rl{index} {pin} l{index} 1k noisy=0", f"cl{index} {pin} 0 1p"]
+    else:
+        lines += [
+            "* the bank's and sink's bypass gates on FAST and FAST_B",
+            "xbn1 0 fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xbn2 0 fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xbp1 vdd fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2",
+            "xbp2 vdd fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2",
+        ]
+    lines += [
+        "",
         ".control",
-        "save i(vloop) v(vgn) v(vcn) v(vcp) v(vcs) v(fast)",
+        "save i(vloop) v(vgn) v(vcn) v(vcp) v(vcs) v(fast)" + (" i(vl1) i(vl5)" if start else ""),
         f"tran 20n {stop}",
         "let tfinal = vecmax(time)",
         'echo "measured tfinal $&tfinal"',
@@ -265,19 +280,24 @@ def core_deck(vdd, start):
     if start:
         lines += [
             "",
-            "* start from the supply ramp, then from OFF released at 62 us",
-            "meas tran supplied avg i(vloop) from=55u to=60u",
+            "* IP1 and IN1 from the supply ramp, then from OFF released at 62 us",
+            "meas tran supplied avg i(vl1) from=55u to=60u",
+            "meas tran enabled avg i(vl1) " + window,
+            "meas tran sunk avg i(vl5) from=55u to=60u",
             "let half_supplied = 0.5 * supplied",
-            "let half_enabled = 0.5 * iloop",
+            "let half_enabled = 0.5 * enabled",
+            "let half_sunk = 0.5 * sunk",
             "let half_vdd = 0.5 * {vdd}",
-            "meas tran on_supply when i(vloop)=$&half_supplied rise=1",
+            "meas tran on_supply when i(vl1)=$&half_supplied rise=1",
+            "meas tran on_sunk when i(vl5)=$&half_sunk fall=1",
             "meas tran bypass_supply when v(fast)=$&half_vdd fall=1",
-            "meas tran at_supply find i(vloop) at=$&bypass_supply",
-            "meas tran on_enable when i(vloop)=$&half_enabled rise=1 td=62u",
+            "meas tran at_supply find i(vl1) at=$&bypass_supply",
+            "meas tran on_enable when i(vl1)=$&half_enabled rise=1 td=62u",
             "meas tran bypass_enable when v(fast)=$&half_vdd fall=1 td=62u",
-            "meas tran at_enable find i(vloop) at=$&bypass_enable",
+            "meas tran at_enable find i(vl1) at=$&bypass_enable",
         ]
-        started = ["supplied", "on_supply", "bypass_supply", "at_supply", "on_enable", "bypass_enable", "at_enable"]
+        started = ["supplied", "enabled", "sunk", "on_supply", "on_sunk", "bypass_supply", "at_supply",
+                   "on_enable", "bypass_enable", "at_enable"]
         lines += [f'echo "measured {name} $&{name}"' for name in started]
         names += started
         lines += [
@@ -544,7 +564,8 @@ def fit(folder, header, netlist, corner_vdd, temp):
     for k in range(6):
         parameters[f"REPLICA_{k + 1}"] = abs(bank[f"sel{k}_7"]) / abs(bank[f"sel{k}_{k + 1}"])
 
-    # start-up, counted from the supply crossing 1.62 V on the 1 us ramp and from OFF released at 62 us
+    # start-up of IP1 and IN1, counted from the supply crossing 1.62 V on the 1 us ramp and from OFF
+    # released at 62 us
     crossing = 1e-6 * SUPPLY_START_V / corner_vdd
     parameters.update({
         "SUPPLY_START_V": SUPPLY_START_V,
@@ -553,7 +574,8 @@ def fit(folder, header, netlist, corner_vdd, temp):
         "ERROR_SUPPLY": 1 - start["at_supply"] / start["supplied"],
         "DELAY_ENABLE_US": max(0.0, 1e6 * (start["on_enable"] - 62e-6)),
         "BYPASS_ENABLE_US": 1e6 * (start["bypass_enable"] - 62e-6),
-        "ERROR_ENABLE": 1 - start["at_enable"] / start["iloop"],
+        "ERROR_ENABLE": 1 - start["at_enable"] / start["enabled"],
+        "SUNK_LAG_US": max(0.0, 1e6 * (start["on_sunk"] - start["on_supply"])),
     })
 
     # filter time constants, from the corner of the transfer from VGN
@@ -577,13 +599,6 @@ def fit(folder, header, netlist, corner_vdd, temp):
                              f"ngspice gives {math.sqrt(total_own):.4g} V")
         parameters[f"NOISE_{k + 1}_NA"] = 1e9 * math.sqrt(own + through) / 1e3
     return parameters
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set; run this bench through signoff")
-    return value
 
 
 def main():

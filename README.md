@@ -36,8 +36,14 @@ giabo_core and giabo_bank are drawn, and every figure below comes from the whole
 | Test pin against selected output | within 2 % | 0.11 % | slow_cold |
 | Output change on a selection change | at most 0.2 % | 0.051 % | slow_cold |
 | Sigma of any output pair, 30 samples | at most 1 % | 0.58 % (IP3 to IN2) | tt |
-| Model against extracted transistors | within 3 % | not built | |
-| Logic testbench and flow | | not built | |
+| Model against extracted transistors, each output and ITEST | within 3 % | 0.160 % | fast_hot |
+| Failed checks of the logic testbench | none | 0 of 79 | RTL in Icarus |
+| Unknown outputs after reset | none | 0 | RTL and gate netlist in Icarus |
+| Setup slack of the routed logic, 5 % derate | at least 0 | 5.67 ns | slow Liberty corner |
+| Hold slack of the routed logic, 5 % derate | at least 0 | 0.243 ns | fast Liberty corner |
+| Routing, DRC and antenna violations of the routed logic | none | 0 | |
+
+Both stretch rows are met, so no row is printed as missed.
 
 Our own rows are in the same run:
 
@@ -62,7 +68,16 @@ Each drawn block has a configuration of its own, run in the same CI sequence, wi
 | giabo_core | Current of both loop branches | 12 to 36 uA | 14.23 to 29.78 uA (slow_cold, fast_hot) | 40641 um2 |
 | giabo_bank | Each output and the replica against twice the feed | within 1 % | 0.103 % (fast_hot) | 41896 um2 |
 
-The corners, the five crossings of the specification's ranges and the headroom of every mirror are in doc/corners.md. What is not met or not built yet is listed in signoff/pending, which CI prints.
+Four planted faults run in the same sequence, each a patch that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bypass_phase | the bank's filter bypass switches drawn on the wrong phase of FAST | startup_ramp (giabo.toml) |
+| cascode_line | the sink's cascode port tied to vcp instead of vcs at the top level | model_agreement (giabo.toml), since the model's block runs do not see the top level |
+| logic_load_every_clock | the control register loaded on every TCK edge instead of on TLD | logic_failures (giabo.toml) |
+| layout_dummy_touch | a dummy Rs strip drawn touching an active strip | lvs (giabo_core.toml) |
+
+The datasheet, with pins, timing, operation and every figure by its source, is doc/datasheet.md. The corners, the five crossings of the specification's ranges and the headroom of every mirror are in doc/corners.md. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Pins
 
@@ -89,7 +104,7 @@ A word is sent with bit 4 first. Each rising TCK edge with TLD low shifts one bi
 
 ## Operation
 
-At power-up the start-up branch sees the loop at zero current and pulls the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the supply detect is high (it trips near 1.3 to 1.5 V) and the loop conducts, a timer of about 5 to 11 us keeps both filter resistors shorted, so the filtered gates follow their references while these slew. The filter then settles the last millivolts with its 8 us time constant. When the timer runs out it latches, and the sense, the supply detect and the timer's charge path are switched off, so the start-up devices draw only leakage (well under 1 nA at tt). Every start-up device runs from its own supply port inside the core, which the top level ties to VDD and the benches read on its own. EN low, PD or KICK discharges the timer and rearms the start-up, so every start, including a quick re-enable, gets the whole bypass. A supply dip that stops the loop without taking EN low is not restarted by itself.
+At power-up the start-up branch sees the loop at zero current and pulls the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the supply detect is high (it trips near 1.3 to 1.5 V) and the loop conducts, a timer of about 5 to 11 us keeps both filter resistors shorted, so the filtered gates follow their references while these slew. The filter then settles the last millivolts with its 8 us time constant. When the timer runs out it latches, and the sense, the supply detect and the timer's charge path are switched off, so the start-up devices draw only leakage (well under 1 nA at tt). Every start-up device runs from its own supply port inside the core, which the top level ties to VDD and the benches read on its own. EN low, PD or KICK discharges the timer and rearms the start-up, so every start, including a quick re-enable, gets the whole bypass. The sense stays on, so a supply dip or an EN glitch that stops the loop resets the timer and restarts it.
 
 Each filter capacitor returns to the rail of its own mirror, so the filtered gates follow a ramping supply. The sink is fed from the unfiltered bank gate, so every output sees exactly one filter pole.
 
@@ -99,19 +114,29 @@ In test mode the replica on the selected side is switched from its local dump to
 
 ## Building and testing
 
-These tools must be on PATH: `signoff` (the project's sign-off command, which this project uses as installed and does not ship), ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout and Python 3 with the klayout module (`.ci/run` installs the module from PyPI where it is missing). The kit is found through `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. While the items in signoff/pending are open, the run ends SIGNOFF OPEN.
+`.ci/run` is what CI runs on every landing. It installs make, Python 3 and Icarus Verilog from Debian where they are missing, checks that ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD and signoff are on PATH, installs the klayout Python module from PyPI where it is missing, and checks `$FLOW_HOME` and `$PDK_ROOT`. It then runs `make clean` and `make test`, which
 
-Run the main bench at the typical corner:
+1. synthesises the control logic (`make ctrl`) and checks its gate netlist at transistor level in ngspice,
+2. draws giabo_core and giabo_bank (`make layout`),
+3. runs the unit tests of the project's own measurements (`python3 -m unittest`),
+4. prints signoff/pending, the list of open items (empty at this revision),
+5. runs `signoff run` on signoff/giabo_core.toml, signoff/giabo_bank.toml and signoff/giabo.toml.
+
+The whole sequence took TIME_8_CORES minutes on 8 cores. JOBS sets the number of cores that signoff uses (`make test JOBS=4`), by default all of them. Only a run whose last line is SIGNOFF PASS is signed off.
+
+signoff is the sign-off command of the design machines, installed under /opt/signoff with `signoff` on PATH (version 1.6c here). The project uses it as installed and does not ship it, and no package registry serves it. `$PDK_ROOT` must hold sky130A with its libs.tech (ngspice models) and libs.ref (sky130_fd_sc_hd cells, Liberty and Verilog models). `$FLOW_HOME` must hold OpenROAD-flow-scripts, whose stock Makefile the flow bench calls.
+
+A run's figures are in build/signoff/NAME/spec/table.md and values.csv, and each bench's decks and logs are under build/signoff/NAME/spec/BENCH/CORNER/. `signoff run signoff/giabo.toml -v` prints the passed items too.
+
+Run one bench at one corner while designing:
 
     make sim BENCH=main CORNER=tt
 
-Run the tests and the whole sign-off, as CI does (JOBS sets the number of cores, by default all of them):
+`make ctrl` synthesises the control logic to build/ctrl/giabo_ctrl.spice, which every whole-circuit bench simulates with the kit's transistor-level cells. `make layout` draws giabo_core and giabo_bank into build/layout/ (device cells from the kit's Magic generators, placed, matched and wired by layout/giabo_layout.py), and `make layout-png` redraws their pictures in doc/. `make signoff` runs the three sign-off configurations alone. signoff/giabo_core.toml and signoff/giabo_bank.toml check each drawn block (DRC, LVS, extraction and one row on the block), and signoff/giabo.toml simulates the whole circuit with those two blocks extracted, and runs the model, logic and flow benches and the planted faults.
 
-    make test
+The model bench (scripts/model_bench.py) fits the real-number model from block runs at each corner and compares it with the whole circuit. The logic bench (scripts/logic_bench.py) runs the self-checking testbench bench/logic_tb.sv and the reset test bench/reset_tb.sv in Icarus. The flow bench (scripts/flow_ctrl.sh) runs giabo_ctrl through the stock OpenROAD flow with flow/config.mk and flow/constraint.sdc into build/flow/ and times it at the slow and fast Liberty corners.
 
-`make ctrl` synthesises the control logic to build/ctrl/giabo_ctrl.spice, which every whole-circuit bench simulates with the kit's transistor-level cells. `make layout` draws giabo_core and giabo_bank into build/layout/ (device cells from the kit's Magic generators, placed, matched and wired by layout/giabo_layout.py), and `make layout-png` redraws their pictures in doc/. `make signoff` runs the three sign-off configurations alone: signoff/giabo_core.toml and signoff/giabo_bank.toml check each drawn block (DRC, LVS, extraction and one row on the block), and signoff/giabo.toml simulates the whole circuit with those two blocks extracted. A run's figures are in build/signoff/NAME/spec/table.md and values.csv, and `signoff run ... -v` prints the passed items too.
-
-Three runs are made by hand and recorded in doc/corners.md, outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints each main device's share of the output noise at tt from the schematic.
+Three runs are made by hand and recorded in doc/corners.md, outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. `make plots` runs the whole circuit over supply, temperature and time and redraws the datasheet's curves in doc/. It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Files
 
@@ -119,13 +144,15 @@ Three runs are made by hand and recorded in doc/corners.md, outside CI: `make op
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/giabo.spice wires them |
 | rtl/giabo_ctrl.sv | the serial test register |
+| model/giabo_model.sv | the real-number model of the whole block |
+| flow/ | the OpenROAD flow's design configuration and timing constraints for giabo_ctrl |
 | layout/ | the drawing script of giabo_core and giabo_bank, and the Tcl file that writes their device cells |
-| scripts/ | synthesis script, the generator of the logic's SPICE netlist, the gm-Rs command bench and the operating-point report |
-| bench/ | ngspice testbenches, one per row group, and the harness they share |
+| scripts/ | synthesis script, the generator of the logic's SPICE netlist, the command benches (gm-Rs, model, logic, flow), the operating-point and noise-share reports and the plot script |
+| bench/ | ngspice testbenches, one per row group, the harness they share, and the SystemVerilog testbenches |
 | signoff/ | the locked limits, the three configurations and the open items |
 | sim/ | configurations for the runs made by hand (crossings, schematic-only runs) |
 | mk/ | make fragments for the logic, the layout and the runs made by hand |
-| tests/ | tests of the benches' measurements, of the gm-Rs device search, of the operating-point report and of the netlist generator, a gate-level check of the register, and the planted faults |
-| doc/ | design review table, design notes, corner and crossing results, layout pictures |
+| tests/ | tests of the project's own measurements and readers, a gate-level check of the register, and the planted faults |
+| doc/ | datasheet, design review table, design notes, corner and crossing results, curves and layout pictures |
 
 The two reference documents came with the specification in Chinese: "Current references in analog CMOS IC design, designed and simulated in Cadence Virtuoso IC617" and "Design of an adjustable current reference" (master's thesis, Xidian University, 2012). They are not part of this repository.

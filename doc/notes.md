@@ -66,3 +66,17 @@ A narrower injector is no slip, since the injectors are already 0.5 um wide, so 
 
 ## The replica pin coupled into IP1 once the bank was extracted
 test_disturb read 0.052 % on the schematic but 13.4 % on IP1 and about 0.4 % on IP2 to IP4 with the extracted bank (testmux, tt, SEL 4 to 5). The replica's drain RP, which steps by a few hundred millivolts in nanoseconds when the test mux switches it, ran the full width of the cell beside the IP1 and VPR buses: 18 fF to IP1, 19 fF to VPR and 6 fF to the replica's cascode line. A second path ran from the replica's mirror drain into IP4's. RP is now a short met3 line between the replica's own cascodes, the buses are reordered so that the replica's cascode line sits between the rails, and a VDD shield track separates the replica's drain track from the outputs'. RP to IP1 then extracted to nothing, and test_disturb read at most 0.011 % on IP1 to IP4 (testmux, three corners, extracted bank).
+
+## Choosing the planted model fault
+The model's block runs wire the sink themselves, so a slip in the top level's wiring of the sink shows only as a disagreement between the model and the whole circuit. The most natural slip, the sink's cascode port (named VCN in giabo_sink) tied to vcn instead of vcs, moves nothing: vcn sits only 72 mV above vcs at tt, and the main bench read 19.958 uA on IN1 against 19.958 uA without the slip (three corners, extracted core and bank). Tying the bank's cascode port VCP to vcn stops every sourced output, so the bench gives no figure. The sink's cascode port on vcp (about 0.74 V at tt) left IN1 and IN2 at 12.0 uA at tt, 1.7 uA at tt and 1.62 V and 29.46 uA at fast_hot, and is the planted fault (tests/faults/cascode_line.patch). Its first model run printed no figure, since the bench only compared a circuit whose outputs were all between 10 and 40 uA. The errors are now taken against the model's own functional currents, so a circuit that stays off reads about 100 %, and the fault read 91.4 % at tt (model bench, tt).
+
+## Model bench slips found in its first runs
+- Icarus 13 compared a string variable wrongly in a case statement, so the model testbench took every schedule entry for the wrong kind and stopped with "schedule out of order". The entry kind is now a vector compared with if statements.
+- The core's liveness check held the branch current (7.1 uA at slow_cold) to the outputs' 10 to 40 uA and stopped the bench at slow_cold. It now holds the current of both branches, as the core's own row does.
+- ngspice aborts a .noise whose input source has no AC value. The core run's supply source now has `ac 0`.
+
+## RTL register and a reset held from time zero
+giabo_ctrl's flops clear on a falling TRST_N or on a TCK edge while it is low. If a simulation holds TRST_N low from time zero with no falling edge and then releases it before any clock, the RTL registers stay unknown in Icarus, while the gate netlist (level-sensitive clears) reads zero. The outputs are gated with TRST_N, so nothing is unknown while it stays low, and the application ties it low. The testbenches drive TRST_N from unknown to low, which Icarus takes as a falling edge, and the reset test also runs on the gate netlist. The release case without an edge is not counted by reset_unknowns.
+
+## The model's start-up delay from the core alone was 7 us short
+The first model bench took the start-up delays from giabo_core and giabo_cbias alone, which reached half their current 5.2 us after the supply crossed 1.62 V at tt and 0.19 us at fast_hot. The start-up curve of the whole circuit showed IP1 rising 12 to 13 us after the crossing at tt. With the bank, sink and test mux on its lines, the core first rises to a VGN of about 0.65 V, where the outputs carry a few nanoamps, and conducts fully about 5 us later (a scratch copy of the curve's deck with the core's nets saved, tt). The start run of the model bench now loads the core and cascode bias with those blocks and reads IP1 and IN1 themselves, which gave 12.6 us at tt, 16.4 us at slow_cold and 11.5 us at fast_hot. The outputs still settle within 0.039 % at 50 us (startup bench, slow_cold).
