@@ -171,7 +171,7 @@ giabo_core (40641 um2) and giabo_bank (41896 um2) are drawn by layout/giabo_layo
 
 ## Curves
 
-The curves are drawn by scripts/plots.py from the runs of `make plots`, which simulates the whole circuit with the core and bank extracted, as the sign-off run does.
+The curves are drawn by scripts/plots.py from the runs of `make plots`, which simulates the whole circuit with the core and bank extracted, as the sign-off run does. Each supply and temperature point is a start from zero supply, and the supply and temperature curves show the least and the greatest of the six outputs. At tt each output moves by about 0.35 % from 1.62 to 1.98 V, and at 1.8 V the current rises from 17.4 uA at -20 C to 22.6 uA at 110 C. The noise density of IP1 is 18.5 pA/sqrt(Hz) at 10 kHz, where the core's NMOS flicker dominates, and 1.2 pA/sqrt(Hz) at 1 MHz.
 
 ![Output current against supply](plot_supply.png)
 
