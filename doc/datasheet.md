@@ -124,7 +124,7 @@ The noise rows are integrated from 10 kHz to 10 MHz by .noise of the whole circu
 | IP1 to IP4 | 4.25 nA | 3.60 nA | 5.25 nA |
 | IN1, IN2 | 5.46 nA | 4.62 nA | 6.70 nA |
 
-At tt the share table of `make noise-shares` (schematic) gives these main contributors:
+At tt the share table of `make noise-shares` (schematic, 4.27 nA on IP1 and 5.47 nA on IN1) gives these main contributors:
 
 | Contributor | Share of IP1 | Share of IN1 |
 |---|---|---|
@@ -135,7 +135,7 @@ At tt the share table of `make noise-shares` (schematic) gives these main contri
 | core PMOS (xpu, xpw) | 2.7 % | 2.6 % |
 | bank filter resistors, all ten | 4.9 % | |
 
-Note that the kit's res_high_po model has no flicker term: every resistor row of the share table has a 1/f part of exactly zero. The degeneration resistors give 44 % of IN1's noise, so the sunk outputs' figures are optimistic by whatever flicker these resistors have on silicon. The sourced outputs depend on res_high_po only through Rs and the filter, which together give under 7 % of their noise.
+Note that the kit's res_high_po model has no flicker term: every resistor row of the share table has a 1/f part of exactly zero. The degeneration resistors give 44 % of IN1's noise, so the sunk outputs' figures are optimistic by whatever flicker these resistors have on silicon. For the sourced outputs every res_high_po together gives about 8 % of the noise power (the ten filter strips 4.9 %, the core's degeneration and Rs strips 3.1 %), so their figures are affected much less.
 
 ngspice's devices are silent in a transient, so no bench shows this noise in the time domain.
 
