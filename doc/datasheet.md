@@ -41,7 +41,7 @@ The outputs are specified into a next stage held at 0.7 V. The benches load each
 
 Each rising TCK edge with TLD low shifts TDI into the shift register, so five edges place a word, bit 4 first. A sixth rising edge with TLD high copies the shift register into the control register and does not shift. To select IN1 (SEL = 5), for example, the tester sends 0, 0, 1, 0, 1 and then raises TLD for one more edge. TRST_N must be high for a word to load, and TRST_N low clears both registers at once. EN and PD act without a clock, so with TRST_N tied low the block starts from EN alone.
 
-The register was placed and routed through the kit's stock OpenROAD flow (sky130_fd_sc_hd, 60 x 60 um die) and timed with its routed parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The -40 C views gave less slack than the 100 C ones at both corners.
+The register was placed and routed through the kit's stock OpenROAD flow (sky130_fd_sc_hd, 60 x 60 um die) and timed with its routed parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. These are the worst of the kit's 1.60 V and 1.95 V views here: the flow script run by hand with the 100 C views gave 6.16 ns of setup slack and 0.264 ns of hold slack.
 
 | Timing, TCK at 50 MHz | Value | Source |
 |---|---|---|
@@ -71,8 +71,6 @@ The loop has a second stable state at zero current, so a start-up branch watches
 | output error 50 us after the crossing, 1 us and 100 us ramps | | 0.039 % (worst) | | sign-off run, startup bench |
 
 With its lines loaded by the bank and sink, the core first rises to a VGN of about 0.65 V and conducts fully some 5 us later (tt, a scratch copy of the start-up curve's deck with the core's nets saved). The core and cascode bias alone, without the bank and sink, reach half their current 5.2 us after the crossing (the first version of the model bench, tt).
-
-Note that on a 100 us ramp the loop first conducts near 0.9 V, well before the supply reaches 1.62 V, and is settled long before the crossing.
 
 ### Enable, power-down and retrigger
 
