@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import command_bench
 from command_bench import BenchError, environment
 
 # Typical gm times Rs, read by this bench on the extracted core at tt and 27 C. Record it again whenever
@@ -193,18 +194,8 @@ def deck(header, netlist, fingers, ending):
 
 
 def read_measured(log, fingers, ending):
-    values = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "measured":
-            try:
-                values[words[1]] = float(words[2])
-            except ValueError:
-                pass
     wanted = OUTPUTS + ["vrs"] + [f"gm{i}" for i in range(len(fingers))] + [f"irs{i}" for i in range(len(ending))]
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise BenchError(f"the simulation gave no value for {' '.join(missing)}")
+    values = command_bench.read_measured(log, wanted)
     return {
         "outputs": [values[name] for name in OUTPUTS],
         "vrs": values["vrs"],

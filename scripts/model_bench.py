@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from command_bench import BenchError, environment
+from command_bench import BenchError, environment, read_measured
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = ["ip1", "ip2", "ip3", "ip4", "in1", "in2"]
@@ -117,21 +117,6 @@ def worst(table):
 
 
 # Reading
-
-def read_measured(log, names):
-    values = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "measured":
-            try:
-                values[words[1]] = float(words[2])
-            except ValueError:
-                raise BenchError(f"unreadable value in '{line.strip()}'")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"the simulation gave no value for {' '.join(missing)}")
-    return values
-
 
 def read_columns(path, columns):
     rows = []
