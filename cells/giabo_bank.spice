@@ -10,7 +10,7 @@ xnfc VPR VCN nf VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2
 * reference diode, two units of 12/11 at 5 uA each (gm/id about 5)
 * its cascode gives it the drain voltage of the outputs
 xpr prc VPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=11 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-xprc VPR VCP prc VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=10.44 as=10.44 pd=73.2 ps=73.2
+xprc VPR VCP prc VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
 
 * RC filter, 287 kOhm and 13 pF of MIM plus 15 pF of gates for an 8 us time constant
 xrf1 VPR f1 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
@@ -51,14 +51,17 @@ xo1 c1 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd
 xo2 c2 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
 xo3 c3 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
 xo4 c4 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
-xoc1 IP1 VCP c1 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.88 as=20.88 pd=146.3 ps=146.3
-xoc2 IP2 VCP c2 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.88 as=20.88 pd=146.3 ps=146.3
-xoc3 IP3 VCP c3 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.88 as=20.88 pd=146.3 ps=146.3
-xoc4 IP4 VCP c4 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.88 as=20.88 pd=146.3 ps=146.3
+* The cascodes' gate-drain overlap and drain junction carry supply ripple straight into the pin,
+* so they are short and drain on their shared middle strips. At L = 0.5 um the LVT threshold is lower,
+* and a W/L of 56 gives back the gate drive that splits the headroom between cascode and mirror.
+xoc1 IP1 VCP c1 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
+xoc2 IP2 VCP c2 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
+xoc3 IP3 VCP c3 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
+xoc4 IP4 VCP c4 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
 
 * 1:1 replica on the filtered gate, always conducting
 xorp crp vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
-xorpc RP vcpr crp VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.88 as=20.88 pd=146.3 ps=146.3
+xorpc RP vcpr crp VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
 
 * replica cascode line, 400 kOhm and 2 pF from vcp
 * The replica drain steps by a few hundred mV when the test pin takes it, and its

@@ -148,9 +148,14 @@ BANK_UNITS = {
     "R": ("crp", "vpf", "vcpr", "RP"),
     "P": ("prc", "VPR", "VCP", "VPR"),
 }
-# vcpr follows RP through the replica cascode's gate-drain charge, so it runs
-# between the two rails and never beside VCP.
-BANK_BUSES = ["VDD", "vcpr", "VSS", "VCP", "VPR", "IP1", "IP2", "IP3", "IP4", "vpf"]
+# Bus lines under the cascodes, top to bottom. Every output runs between VSS shields:
+# a VDD neighbour would inject supply ripple straight into the pin, and a signal
+# neighbour couples one output's steps into another. vpf runs between VDD lines,
+# because its MIM returns to VDD and a parasitic to any other net sets the
+# filtered gate's supply rejection. vcpr follows RP through the replica cascode's
+# gate-drain charge, so it runs between the two rails and never beside VCP.
+BANK_BUSES = ["VDD", "vcpr", "VSS", "VCP", "VSS", "IP1", "VSS", "IP2", "VSS", "IP3", "VSS", "IP4",
+              "VSS", "VPR", "VDD", "vpf", "VDD", "VSS"]
 BANK_PINS = ["VDD", "VSS", "VCP", "VPR", "IP1", "IP2", "IP3", "IP4"]
 
 
@@ -185,7 +190,8 @@ def draw_bank(sheet):
 
     # mirror gates
     y_vpf = pad_top + 1.2
-    y_vpr = y_vpf + 1.4
+    y_gate_shield = y_vpf + 1.4
+    y_vpr = y_vpf + 2.8
     for unit, key in zip(units, BANK_ORDER):
         gate = BANK_UNITS[key][1]
         y_bus = y_vpr if gate == "VPR" else y_vpf
@@ -197,6 +203,9 @@ def draw_bank(sheet):
     p_gates = [p.center().x for u, k in zip(units, BANK_ORDER) if k == "P" for p in u.pads]
     sheet.hwire("met2", first_gate - 0.4, right_edge - 1.3, y_vpf, 0.8)
     sheet.hwire("met2", left_edge + 1.3, max(p_gates) + 0.4, y_vpr, 0.8)
+
+    # VDD between the two gate lines, since vpf may see only VDD
+    sheet.hwire("met2", left_edge + 2.8, right_edge - 1.3, y_gate_shield, 0.8)
 
     # dummy gates tied to their outer diffusion
     for dummy, outer in ((ends[0], ends[0].columns[0]), (ends[1], ends[1].columns[1])):
@@ -254,20 +263,30 @@ def draw_bank(sheet):
     yc = cascode_top - cascode.columns[0].top
     stacks = [cascode.place(u.columns[1].center().x, yc) for u in units]
     dummies = [cascode.place(x0 - pitch, yc), cascode.place(x0 + len(BANK_ORDER) * pitch, yc)]
+    # The mirror drain feeds the cascode's outer strips, and the cascode drains on its shared
+    # middle strip. The output then has half the junction and no strip at the well's edge.
     for unit, stack in zip(units, stacks):
         drain = unit.columns[1]
-        sheet.box("met1", drain.left, stack.columns[1].top, drain.right, drain.bottom)
+        outer = (stack.columns[0], stack.columns[2])
+        y_bar = outer[0].top + 0.45
+        sheet.box("met1", outer[0].left, y_bar - 0.15, outer[1].right, y_bar + 0.15)
+        for column in outer:
+            sheet.box("met1", column.left, column.top - 0.1, column.right, y_bar)
+        sheet.box("met1", drain.left, y_bar, drain.right, drain.bottom)
     for dummy, mirror in zip(dummies, (ends[0].columns[0], ends[1].columns[1])):
         sheet.box("met1", mirror.left, dummy.columns[1].top, mirror.right, mirror.bottom)
         bottom = min(p.bottom for p in dummy.pads)
         sheet.box("met1", dummy.columns[0].left, bottom, dummy.columns[2].right, dummy.columns[0].bottom)
 
     # buses under the cascodes
+    # A rail's entry in bus is its lowest line, which the lower devices reach.
     gate_bottom = min(p.bottom for p in stacks[0].pads)
+    lines = [(name, gate_bottom - 1.2 - 1.6 * k) for k, name in enumerate(BANK_BUSES, start=1)]
     bus = {"RP": gate_bottom - 1.2}
-    for k, name in enumerate(BANK_BUSES, start=1):
-        bus[name] = gate_bottom - 1.2 - 1.6 * k
-        sheet.hwire("met3", left_edge + 0.5, right_edge - 0.5, bus[name], 0.8)
+    for name, y in lines:
+        bus[name] = y
+        start = left_edge + 6.5 if name == "vpf" else left_edge + 0.5
+        sheet.hwire("met3", start, right_edge - 0.5, y, 0.8)
 
     # RP steps by a few hundred mV in nanoseconds when the test pin takes it. It is
     # drawn as a short line above the VDD bus, spanning only its own two cascodes,
@@ -282,13 +301,18 @@ def draw_bank(sheet):
         pads = stack.pads
         x = stack.columns[1].center().x
         sheet.box("met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
-        sheet.box("met1", x - 0.2, bus[gate], x + 0.2, pads[0].bottom)
-        sheet.via(x, bus[gate], "met1", "met3")
-        for column in (stack.columns[0], stack.columns[2]):
-            cx = column.center().x
-            sheet.via(cx, yc, "met1", "met2")
-            sheet.vwire("met2", cx, bus[drain], yc, 0.3)
-            sheet.via(cx, bus[drain], "met2", "met3")
+
+        # gate down under the left pad, drain down beside it, so that the two never run together
+        x_gate = pads[0].center().x
+        sheet.box("met1", x_gate - 0.2, bus[gate], x_gate + 0.2, pads[0].bottom)
+        sheet.via(x_gate, bus[gate], "met1", "met3")
+        x_drain = pads[-1].center().x
+        y_jog = pads[0].bottom - 0.6
+        sheet.via(x, yc, "met1", "met2")
+        sheet.vwire("met2", x, y_jog, yc, 0.3)
+        sheet.hwire("met2", x - 0.15, x_drain + 0.15, y_jog, 0.3)
+        sheet.vwire("met2", x_drain, bus[drain], y_jog, 0.3)
+        sheet.via(x_drain, bus[drain], "met2", "met3")
 
     # The cascodes are too tall for the tap above them alone (LU.3), so a second tap runs below their gates.
     y_low_tap = gate_bottom - 0.9
@@ -296,16 +320,24 @@ def draw_bank(sheet):
 
     # n-well over both rows
     well_left = dummies[0].trans.disp.x - 2.0
-    well_right = dummies[1].trans.disp.x + 2.0
     well_bottom = y_low_tap - 0.7
-    sheet.box("nwell", well_left, well_bottom, well_right, units[0].pads[0].top + 0.07)
+    sheet.box("nwell", well_left, well_bottom, right_edge - 0.5, y_gate_shield + 1.0)
 
-    # row ends: VPR, VDD and vpf down to the buses
+    # The same well runs down the right edge and under the vpf lines, so that the
+    # filtered gate's wiring sees VDD below it as well as beside it.
+    sheet.box("nwell", right_edge - 2.5, bus["vpf"], right_edge - 0.5, well_bottom)
+    sheet.box("nwell", left_edge + 6.0, bus["vpf"] - 2.4, right_edge - 0.5, bus["vpf"] + 2.4)
+
+    # row ends: VPR, the rails and vpf down to the buses
     sheet.vwire("met2", left_edge + 1.5, bus["VPR"], y_vpr + 0.4, 0.4)
     sheet.via(left_edge + 1.5, bus["VPR"], "met2", "met3")
-    sheet.vwire("met2", left_edge + 3.0, bus["VDD"], y_vdd, 0.4)
+    sheet.vwire("met2", left_edge + 3.0, bus["VDD"], y_gate_shield, 0.4)
     sheet.via(left_edge + 3.0, y_vdd, "met2", "met3")
-    sheet.via(left_edge + 3.0, bus["VDD"], "met2", "met3")
+    for rail, x in (("VDD", left_edge + 3.0), ("VSS", left_edge + 4.5)):
+        ys = [y for name, y in lines if name == rail]
+        sheet.vwire("met2", x, min(ys), max(ys), 0.4)
+        for y in ys:
+            sheet.via(x, y, "met2", "met3")
     sheet.vwire("met2", right_edge - 1.5, bus["vpf"], y_vpf + 0.4, 0.4)
     sheet.via(right_edge - 1.5, bus["vpf"], "met2", "met3")
 
@@ -314,7 +346,7 @@ def draw_bank(sheet):
     sheet.label("met3", rp_left + 1.0, bus["RP"], "RP")
 
     # inner net that the benches read, labelled so that any extraction keeps its name
-    sheet.label("met3", left_edge + 1.0, bus["vpf"], "vpf")
+    sheet.label("met3", left_edge + 7.0, bus["vpf"], "vpf")
 
     draw_bank_lower(sheet, bus, x0, pitch, min(bus.values()) - 4.5)
 

@@ -12,40 +12,40 @@ The three sign-off corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, h
 
 ## Headroom of every mirror and cascode
 
-`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA. It was run before the last change to the start-up section (the sense kept on to rearm the timer), which changed no mirror, cascode or bias device. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
+`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA, from the run made after the bank's output cascodes were shortened to 28/0.5 um. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
 
 | Device | Worst VDS - VDSAT (mV) | Where |
 |---|---|---|
-| xsink.xpfc | 57 | ff_hot_lowv |
+| xbank.xprc | 53 | ff_hot_highrc |
 | xsink.xornc | 57 | ss_hot |
+| xsink.xpfc | 58 | ff_hot_lowv |
 | xsink.xoc1 | 61 | fast_hot |
 | xsink.xoc2 | 61 | fast_hot |
+| xbank.xorpc | 62 | ss_cold_lowrc |
 | xcore.xpw | 64 | ss_hot |
-| xsink.xpf | 65 | ff_hot_lowv |
-| xbank.xpr | 68 | ff_hot_lowv |
-| xbank.xo1 | 69 | ff_hot_lowv |
-| xbank.xo2 | 69 | ff_hot_lowv |
-| xbank.xo3 | 69 | ff_hot_lowv |
-| xbank.xo4 | 69 | ff_hot_lowv |
-| xbank.xorp | 69 | ss_cold_lowrc |
+| xsink.xpf | 66 | ff_hot_lowv |
 | xcore.xpwc | 70 | ff_hot_lowv |
-| xsink.xorn | 72 | ff_cold |
-| xbank.xnfc | 73 | ff_hot_lowv |
-| xsink.xo1 | 74 | ff_cold |
-| xsink.xo2 | 74 | ff_cold |
-| xsink.xnr | 75 | ff_cold |
+| xsink.xorn | 73 | ff_cold |
+| xbank.xnfc | 74 | ff_hot_lowv |
+| xsink.xo1 | 75 | ff_cold |
+| xsink.xo2 | 75 | ff_cold |
+| xsink.xnr | 76 | ff_cold |
+| xbank.xoc1 | 78 | ff_hot_lowv |
+| xbank.xoc2 | 78 | ff_hot_lowv |
+| xbank.xoc3 | 78 | ff_hot_lowv |
+| xbank.xoc4 | 78 | ff_hot_lowv |
+| xbank.xorp | 88 | ss_cold_lowrc |
 | xbank.xnf | 90 | ff_cold |
 | xcore.xn2 | 91 | ff_cold |
-| xbank.xorpc | 93 | ss_cold_lowrc |
+| xbank.xo1 | 106 | slow_cold |
+| xbank.xo2 | 106 | slow_cold |
+| xbank.xo3 | 106 | slow_cold |
+| xbank.xo4 | 106 | slow_cold |
 | xcbias.xpm | 106 | ff_hot_lowv |
-| xbank.xprc | 120 | ff_hot_highrc |
-| xbank.xoc1 | 148 | ff_hot_lowv |
-| xbank.xoc2 | 148 | ff_hot_lowv |
-| xbank.xoc3 | 148 | ff_hot_lowv |
-| xbank.xoc4 | 148 | ff_hot_lowv |
+| xbank.xpr | 107 | ss_hot |
 | xcbias.xn1 | 157 | ff_hot_lowv |
 | xcore.xpu | 206 | ff_hot_highrc |
-| xsink.xnrc | 213 | fast_hot |
+| xsink.xnrc | 212 | fast_hot |
 | xcbias.xnq | 257 | ss_cold_lowrc |
 | xcbias.xpd | 366 | ff_hot_highrc |
 | xcore.xn2c | 383 | ss_cold_lowrc |
@@ -53,7 +53,7 @@ The three sign-off corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, h
 | xcbias.xnd | 555 | ff_hot_highrc |
 | xcbias.xpq | 783 | ff_hot_highrc |
 
-Every conducting mirror and cascode keeps at least 57 mV. The tightest are the sink's feed cascode at ff_hot_lowv, where 1.62 V must hold the feed mirror's 0.52 V of VDSAT, its cascode and the sink's reference diode, and the sink replica's cascode at ss_hot.
+Every conducting mirror and cascode keeps at least 53 mV. The tightest is the bank's reference cascode xprc at ff_hot_highrc, whose drain sits at the reference diode's gate rather than at a 0.7 V pin. The sink's feed cascode at ff_hot_lowv, where 1.62 V must hold the feed mirror's VDSAT, its cascode and the sink's reference diode, and the sink replica's cascode at ss_hot follow at 58 and 57 mV.
 
 ## Crossings
 
@@ -77,6 +77,6 @@ Every conducting mirror and cascode keeps at least 57 mV. The tightest are the s
 | test_tracking | at most 2 % | 0.146 % | ss_cold_lowrc |
 | test_disturb | at most 0.2 % | 0.057 % | ff_cold |
 
-No row was missed at a crossing. The start-up current is highest at ff_cold, where the sense's weak chain, whose gates sit at VDDS, conducts most. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
+No row was missed at a crossing. These crossing runs predate the repair of the drawn bank (the shielded buses and the shorter output cascodes) and were not made again after it. The start-up current is highest at ff_cold, where the sense's weak chain, whose gates sit at VDDS, conducts most. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
 
 Before the repairs, the same crossings found the start-up current at 1.01 uA with only part of the start-up devices counted (ff, -20 C, 1.98 V), five devices out of saturation at ff, 110 C and 1.62 V, and kick_hold at 0.110 uA at ff_hot_highrc. The design review table lists each with its fix.
