@@ -47,6 +47,11 @@ xor2 s2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26
 xoc1 IN1 VCN c1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xoc2 IN2 VCN c2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 
+* cascode line held to VSS
+* A step on one pin reaches the shared cascode gates through the cascode's gate-drain
+* capacitance. The line's small diode alone let 0.5 V on IN1 move 1 fC into IN2.
+xcc VCN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * 1:1 replica on the filtered gate, always conducting
 xorn crn vnf srn VSS sky130_fd_pr__nfet_01v8 w=48 l=3.5 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
 xorr srn VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26
