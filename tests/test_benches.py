@@ -50,6 +50,10 @@ def check_include(deck, lines, file_name, expected, what):
         raise AssertionError(f"{deck} does not include {what} exactly once as '{expected}': {found}")
 
 
+# benches whose judged outputs come from the product top giabo, with no loop probe
+PRODUCT_BENCHES = {"main"}
+
+
 def run_bench(bench, case, run_name, params=(), errors_allowed=False, stops_early=False):
     """Run bench/BENCH.sp on the stand-in tests/cases/CASE, with .param lines added before .end.
 
@@ -69,12 +73,17 @@ def run_bench(bench, case, run_name, params=(), errors_allowed=False, stops_earl
     # The run folder holds a copy of the deck, so the harness's relative include would not resolve there.
     lines = deck.read_text().splitlines()
     check_include(deck, lines, "giabo.spice", CELLS_LINE, "the cells")
-    check_include(deck, lines, "harness.sp", HARNESS_LINE, "the harness")
+    if bench in PRODUCT_BENCHES:
+        if any((match := INCLUDE.match(line)) and Path(match.group(1)).name == "harness.sp" for line in lines):
+            raise AssertionError(f"{deck} must judge the product top, not the probe harness")
+    else:
+        check_include(deck, lines, "harness.sp", HARNESS_LINE, "the harness")
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
         raise AssertionError(f"{deck} has no .end line")
     lines[lines.index(CELLS_LINE)] = f".include {stand_in}"
-    lines[lines.index(HARNESS_LINE)] = f".include {HARNESS}"
+    if HARNESS_LINE in lines:
+        lines[lines.index(HARNESS_LINE)] = f".include {HARNESS}"
     lines[ends[-1]:ends[-1]] = [f".param {param}" for param in params]
 
     # Run folder
@@ -128,7 +137,7 @@ class BenchTestCase(unittest.TestCase):
 class MainBench(BenchTestCase):
     sourced = [20.1, 20.3, 19.8, 20.5]
     sunk = [19.6, 20.9]
-    figures = ("iout_ua", "iq_ua", "istart_ua", "spread_pct")
+    figures = ("iout_ua", "iq_ua", "istart_ua", "spread_pct", "coupling_fc")
     parameters = ("iout1", "iout2", "iout3", "iout4", "iout5", "iout6")
 
     # IP1 largest and IP4 smallest, and the other way round once reflected about 20 uA
@@ -190,6 +199,24 @@ class MainBench(BenchTestCase):
     def test_sunk_output_below_range_gives_no_figure(self):
         self.assertNoFigure(self.low, self.figures)
 
+    def test_steady_outputs_couple_nothing(self):
+        self.assertFigures(self.nominal, "coupling_fc", [0.0] * 6, abs_tol=1e-3)
+
+
+class MainCoupling(BenchTestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.nominal = run_bench("main", "giabo_coupling.spice", "coupling")
+        cls.dead = run_bench("main", "giabo_coupling.spice", "coupling_dead", ["iout4=0"])
+
+    def test_charge_into_each_output_from_the_other_pins_steps(self):
+        # 0.5 V across 1 fF is 0.5 fC. IP2's larger share comes from IP1's edges and IP3's
+        # from IN1's, IN2's is its peak, and the stepped pin itself is never a victim.
+        self.assertFigures(self.nominal, "coupling_fc", [0.5, 1.0, 1.5, 0.0, 0.5, 1.0], rel=0.03, abs_tol=1e-3)
+
+    def test_dead_output_gives_no_charge(self):
+        self.assertNoFigure(self.dead, ["coupling_fc"])
+
 
 class SupplyBench(BenchTestCase):
     # low, mid and high of each output, as in the stand-in
@@ -226,7 +253,29 @@ class SupplyBench(BenchTestCase):
         self.assertNoFigure(self.mid_high, ["line_pct"])
 
     def test_dead_output_at_high_supply_gives_no_figure(self):
-        self.assertNoFigure(self.high_dead, ["line_pct"])
+        self.assertNoFigure(self.high_dead, ["line_pct", "ripple_ua_v"])
+
+
+class SupplyRipple(BenchTestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.nominal = run_bench("supply", "giabo_ripple.spice", "ripple")
+        cls.low_supply = run_bench("supply", "giabo_ripple.spice", "ripple_low", ["vdd=1.62"])
+        cls.moved = run_bench("supply", "giabo_ripple.spice", "ripple_moved", ["tail3=0.5"])
+
+    def expected(self):
+        # 10 MOhm to IP2, 20 fF to IP3 read at the 1 MHz end of the band, 5 MOhm to IN1
+        return [0.0, 0.1, 1e6 * 2 * math.pi * 1e6 * 20e-15, 0.0, 0.2, 0.0]
+
+    def test_ripple_current_per_volt_to_1_mhz(self):
+        self.assertFigures(self.nominal, "ripple_ua_v", self.expected(), rel=0.01, abs_tol=1e-4)
+
+    def test_ripple_at_a_low_supply(self):
+        self.assertFigures(self.low_supply, "ripple_ua_v", self.expected(), rel=0.01, abs_tol=1e-4)
+
+    def test_operating_point_away_from_the_settled_state_gives_no_figure(self):
+        self.assertNoFigure(self.moved, ["ripple_ua_v"])
+        self.assertIn("ripple_ua_v = failed", self.moved.log)
 
 
 class StartupBench(BenchTestCase):

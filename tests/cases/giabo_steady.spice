@@ -18,3 +18,8 @@ istart VDDS VSS {istart}
 rgate VGN VSS 1meg
 rtdo TDO VSS 1meg
 .ends giabo_open
+
+* the product top, as in the cells
+.subckt giabo VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST
+xtop VDD VDD VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST vgn vgn giabo_open
+.ends giabo
