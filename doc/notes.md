@@ -80,3 +80,26 @@ giabo_ctrl's flops clear on a falling TRST_N or on a TCK edge while it is low. I
 
 ## The model's start-up delay from the core alone was 7 us short
 The first model bench took the start-up delays from giabo_core and giabo_cbias alone, which reached half their current 5.2 us after the supply crossed 1.62 V at tt and 0.19 us at fast_hot. The start-up curve of the whole circuit showed IP1 rising 12 to 13 us after the crossing at tt. With the bank, sink and test mux on its lines, the core first rises to a VGN of about 0.65 V, where the outputs carry a few nanoamps, and conducts fully about 5 us later (a scratch copy of the curve's deck with the core's nets saved, tt). The start run of the model bench now loads the core and cascode bias with those blocks and reads IP1 and IN1 themselves, which gave 12.6 us at tt, 16.4 us at slow_cold and 11.5 us at fast_hot. The outputs still settle within 0.039 % at 50 us (startup bench, slow_cold).
+
+## Neighbouring outputs coupled through the drawn bank's bus
+A 0.5 V step with 1 ns edges on IP1's pin moved about 8 fC into IP2 once the bank was extracted, against 0.2 fC from the schematic. The four output lines, VPR and vpf ran as adjacent met3 lines at 1.6 um pitch across the whole bank, with 18 fF between neighbours. Each output line now runs between VSS lines, and vpf between VDD lines, so an output sees neither another output nor the supply. The extracted bank then had 0.44 fF between any two outputs, all of it where drain risers cross the other lines.
+
+## IN1 stepped 1 fC into IN2 through the sink's cascode line
+The first run of the coupling measurement, on the product top at tt, read 1.01 fC into IN2 from IN1's edges, the sink being a schematic. A step on one pin reaches the shared cascode gates through the cascode's gate-drain capacitance, and vcs is held only by a 0.5/2.7 um diode. A 1.9 pF MIM from the sink's cascode line to VSS cut it to 0.27 fC, which is then IP3 and IP4 seeing IP1 (main bench, tt, core and bank extracted).
+
+## Supply rejection of the sourced outputs lost in extraction
+IP1's current per volt of supply ripple read 0.294 uA/V at 1 MHz from the schematic, and an earlier reading of the first drawn bank put it at -29 dB against 20 uA (0.71 uA/V). We took it down in three steps, each measured with `signoff sim signoff/giabo.toml supply`, core and bank extracted:
+1. The bus order above, the gate lines split by a VDD line, and the n-well of the mirror rows carried up over the gate lines, down the right edge and under the vpf lines. vpf then had 26 fF to VSS and 5.6 fF to VPR, against 73 fF and 12 fF before. IP1 read 0.487 uA/V at tt, 0.513 at slow_cold and 0.503 at fast_hot, all at the 1 MHz end.
+2. The bank's cascodes drain on their shared middle strips, which halves the output's junction to the well and takes the drain strips away from the well's edge. IP1 to VDD fell from 8.3 to 2.4 fF, and IP1 read 0.396 to 0.405 uA/V at tt.
+3. The cascodes were shortened from 72/1 um, which cuts their gate-drain overlap and drain junction. At L = 0.5 um the LVT threshold is lower, so the cascodes' source moved down and took headroom from them and gave it to the mirrors. `make oppoints` (schematic, three corners and five crossings) gave the reference cascode xprc's worst VDS - VDSAT at ff_hot_highrc, and the supply bench the worst of IP1 to IP4 over the three corners:
+
+| Output cascode | xprc margin | Worst current per volt |
+|---|---|---|
+| 72/1 um, as in step 2 | 120 mV, from the last recorded run | 0.405 uA/V, tt only |
+| 48/0.5 um | 46 mV | 0.310 uA/V |
+| 36/0.5 um | 50 mV | 0.317 uA/V |
+| 28/0.5 um, kept | 53 mV | 0.332 uA/V |
+
+48/0.5 um broke the 50 mV rule. At 28/0.5 um the mirrors keep at least 106 mV and the output cascodes 78 mV.
+
+Scratch copies of the tt run, with chosen capacitors of the extracted netlist removed, showed where the rest comes from. Without vpf's capacitance to VSS the 30 to 300 kHz shelf falls from 0.25 to 0.16 uA/V, and most of what remains on vpf sits at the mirror gates' poly and the MIM's edges, which the layout cannot move. Above a few MHz the cascodes' own gate-drain and drain junction set the figure, as in the schematic.
