@@ -7,9 +7,12 @@ ANALYSIS_JOBS := 2
 ANALYSIS_OUT ?= build/signoff
 PLOT_SUPPLIES := 1.62,1.68,1.74,1.8,1.86,1.92,1.98
 PLOT_TEMPERATURES := -20,-10,0,10,20,30,40,50,60,70,80,90,100,110
+PLOT_CORNERS := tt,slow_cold,fast_hot
 PLOT_JOBS := 4
+PLOT_RIPPLE_RUN = signoff sim sim/plots.toml supply --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) \
+	--out $(ANALYSIS_OUT)/plots/ripple
 
-.PHONY: oppoints crossings noise-shares plots
+.PHONY: oppoints crossings noise-shares plots plot-ripple
 
 bench/oppoints.sp: scripts/oppoints.py $(OPPOINT_CELLS)
 	python3 scripts/oppoints.py deck $@
@@ -35,12 +38,19 @@ noise-shares: ctrl
 	cat $(ANALYSIS_OUT)/noise_shares/shares.md
 
 # datasheet curves in doc/, from the whole circuit with the core and bank extracted
-# Away from tt, main_typical and supply_current miss and signoff exits 1, so its status is ignored
+# Away from tt, main_typical and supply_current miss, and supply_rejection may miss at any corner.
+# signoff then exits 1 although its runs wrote every figure and curve, so its status is ignored
 # here. scripts/plots.py fails on any corner, point or waveform that a run did not write.
 plots: ctrl layout
-	-signoff sim sim/plots.toml main --corner tt,slow_cold,fast_hot --at vdd=$(PLOT_SUPPLIES) \
+	-signoff sim sim/plots.toml main --corner $(PLOT_CORNERS) --at vdd=$(PLOT_SUPPLIES) \
 		-j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/plots/supply
 	-signoff sim sim/plots.toml main --corner tt --at temp=$(PLOT_TEMPERATURES) --at vdd=1.8 \
 		-j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/plots/temperature
 	-signoff sim sim/plots.toml wave_startup wave_noise --corner tt -j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/plots/waves
+	-$(PLOT_RIPPLE_RUN)
 	python3 scripts/plots.py $(ANALYSIS_OUT)/plots doc --vdd=$(PLOT_SUPPLIES) --temp=$(PLOT_TEMPERATURES) --temp-vdd=1.8
+
+# the supply-rejection curve alone, from its own run of the supply bench
+plot-ripple: ctrl layout
+	-$(PLOT_RIPPLE_RUN)
+	python3 scripts/plots.py $(ANALYSIS_OUT)/plots doc --ripple-only

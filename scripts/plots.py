@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the runs of make plots: output current over supply and temperature, start-up and noise."""
+"""Datasheet curves from the runs of make plots: current over supply and temperature, start-up, noise and supply rejection."""
 
 import argparse
 import csv
@@ -12,6 +12,7 @@ ROW = "main_corners"
 UNIT = "uA"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORNER_LABELS = {"tt": "tt, 27 C", "slow_cold": "slow_cold, ss, -20 C", "fast_hot": "fast_hot, ff, 110 C"}
+CORNER_COLORS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 SOURCE = "whole circuit, core and bank extracted, make plots"
 
 START_CROSSING = 1.62
@@ -19,6 +20,14 @@ START_READ = 50e-6
 SETTLE_BAND = 0.01
 FINAL_WINDOW = 10e-6
 NOISE_POINTS = (10e3, 1e6)
+NOISE_ABSENT = "the bench writes it only for a live loop at its own operating point"
+
+RIPPLE_PINS = ("ip1", "in1")
+RIPPLE_SPAN = (1e3, 100e6)
+RIPPLE_BAND = 1e6
+RIPPLE_LIMIT = 0.4
+RIPPLE_POINTS = (100e3, 1e6, 10e6, 100e6)
+RIPPLE_ABSENT = "the supply bench writes it only when every output is live and its ac run starts from the settled state"
 
 
 class PlotError(Exception):
@@ -95,11 +104,11 @@ def pick(entries, corners, name, points, fixed=None, source="values"):
     return curves
 
 
-def read_columns(path, names):
+def read_columns(path, names, absent=NOISE_ABSENT):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = Path(path)
     if not path.is_file():
-        raise PlotError(f"{path} is missing (the bench writes it only for a live loop at its own operating point)")
+        raise PlotError(f"{path} is missing ({absent})")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0].split() != list(names):
         raise PlotError(f"{path}:1: header is not {' '.join(names)}")
@@ -177,6 +186,60 @@ def log_interpolate(frequencies, values, frequency):
     raise PlotError(f"{frequency:g} Hz is outside the noise run")
 
 
+def frequency_label(frequency):
+    for scale, prefix in ((1e6, "M"), (1e3, "k")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {prefix}Hz"
+    return f"{frequency:g} Hz"
+
+
+def at_frequency(columns, frequency, source="ripple"):
+    """The point that the run wrote at FREQUENCY, with no interpolation."""
+    for point, gain in zip(columns["frequency"], columns["gain"]):
+        if math.isclose(point, frequency, rel_tol=1e-6):
+            return gain
+    raise PlotError(f"{source}: no point at {frequency_label(frequency)}")
+
+
+def band_peak(columns, band=RIPPLE_BAND):
+    """(frequency, value) of the greatest current per volt up to BAND."""
+    points = [
+        (gain, frequency) for frequency, gain in zip(columns["frequency"], columns["gain"])
+        if frequency <= band * (1 + 1e-6)
+    ]
+    if not points:
+        raise PlotError(f"no point at or below {frequency_label(band)}")
+    gain, frequency = max(points)
+    return frequency, gain
+
+
+def read_ripple(path):
+    """Frequency (Hz) and current per volt of supply ripple (uA/V) of one output."""
+    columns = read_columns(path, ("frequency", "gain"), absent=RIPPLE_ABSENT)
+    for number, gain in enumerate(columns["gain"], 2):
+        if gain <= 0:
+            raise PlotError(f"{path}:{number}: current per volt is {gain:g}, not positive")
+    frequencies = columns["frequency"]
+    low, high = RIPPLE_SPAN
+    if not (math.isclose(frequencies[0], low, rel_tol=1e-6) and math.isclose(frequencies[-1], high, rel_tol=1e-6)):
+        raise PlotError(
+            f"{path}: runs from {frequency_label(frequencies[0])} to {frequency_label(frequencies[-1])}, "
+            f"not {frequency_label(low)} to {frequency_label(high)}"
+        )
+    for frequency in RIPPLE_POINTS:
+        at_frequency(columns, frequency, source=path)
+    return columns
+
+
+def ripple_curves(folder, corners=CORNERS):
+    """{corner: {pin: columns}} from the supply bench's run folders FOLDER/CORNER."""
+    folder = Path(folder)
+    curves = {}
+    for corner in corners:
+        curves[corner] = {pin: read_ripple(folder / corner / f"ripple_{pin}.txt") for pin in RIPPLE_PINS}
+    return curves
+
+
 def load(runs, supplies, temperatures, temperature_supply):
     runs = Path(runs)
     supply_file = runs / "supply" / "spec" / "values.csv"
@@ -231,16 +294,35 @@ def summary(data):
     return lines
 
 
-def draw(data, folder):
+def ripple_summary(curves):
+    lines = []
+    for corner, pins in curves.items():
+        for pin, columns in pins.items():
+            values = ", ".join(
+                f"{at_frequency(columns, frequency):.4g} at {frequency_label(frequency)}" for frequency in RIPPLE_POINTS
+            )
+            frequency, peak = band_peak(columns)
+            lines.append(
+                f"ripple {pin.upper()} {corner} in uA/V: {values}, greatest to {frequency_label(RIPPLE_BAND)} "
+                f"{peak:.4g} at {frequency_label(frequency)}"
+            )
+    return lines
+
+
+def open_pyplot():
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    return pyplot
+
+
+def draw(data, folder):
+    pyplot = open_pyplot()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     size = (6.4, 4.0)
-    colors = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
     # supply
     figure, (current_axes, change_axes) = pyplot.subplots(1, 2, figsize=size, dpi=100)
@@ -250,9 +332,9 @@ def draw(data, folder):
         for column, style in ((1, "-"), (2, "--")):
             values = [entry[column] for entry in curve]
             label = CORNER_LABELS[corner] if column == 1 else None
-            current_axes.plot(points, values, style, color=colors[corner], marker=".", label=label)
+            current_axes.plot(points, values, style, color=CORNER_COLORS[corner], marker=".", label=label)
             change = [100 * (value / reference[column] - 1) for value in values]
-            change_axes.plot(points, change, style, color=colors[corner], marker=".")
+            change_axes.plot(points, change, style, color=CORNER_COLORS[corner], marker=".")
     current_axes.set_xlabel("Supply (V)")
     current_axes.set_ylabel("Output current (uA)")
     current_axes.legend(fontsize="small")
@@ -324,6 +406,34 @@ def draw(data, folder):
     pyplot.close(figure)
 
 
+def draw_ripple(curves, folder):
+    pyplot = open_pyplot()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, pins in curves.items():
+        for pin, style in zip(RIPPLE_PINS, ("-", "--")):
+            columns = pins[pin]
+            label = CORNER_LABELS[corner] if pin == RIPPLE_PINS[0] else None
+            axes.loglog(columns["frequency"], columns["gain"], style, color=CORNER_COLORS[corner], label=label)
+    axes.plot(
+        [RIPPLE_SPAN[0], RIPPLE_BAND], [RIPPLE_LIMIT, RIPPLE_LIMIT], ":", color="black", linewidth=2,
+        label=f"limit, {RIPPLE_LIMIT:g} uA/V to {frequency_label(RIPPLE_BAND)}",
+    )
+    axes.plot([], [], "-", color="gray", label="IP1")
+    axes.plot([], [], "--", color="gray", label="IN1")
+    axes.set_xlim(*RIPPLE_SPAN)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output current per volt on VDD (uA/V)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small")
+    axes.set_title(f"Supply rejection of IP1 and IN1, at each corner's supply\n{SOURCE}", fontsize="medium")
+    figure.tight_layout()
+    figure.savefig(folder / "plot_ripple.png")
+    pyplot.close(figure)
+
+
 def numbers(text):
     try:
         return [float(field) for field in text.split(",")]
@@ -333,19 +443,29 @@ def numbers(text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="folder holding the supply, temperature and waves runs")
+    parser.add_argument("runs", help="folder holding the supply, temperature, waves and ripple runs")
     parser.add_argument("doc", help="folder for the PNG files")
-    parser.add_argument("--vdd", type=numbers, required=True, help="supply points, with commas between them")
-    parser.add_argument("--temp", type=numbers, required=True, help="temperature points, with commas between them")
+    parser.add_argument("--vdd", type=numbers, help="supply points, with commas between them")
+    parser.add_argument("--temp", type=numbers, help="temperature points, with commas between them")
     parser.add_argument("--temp-vdd", type=float, default=1.8, help="supply of the temperature runs")
+    parser.add_argument("--ripple-only", action="store_true", help="read and draw the supply-rejection curve alone")
     arguments = parser.parse_args()
+    if not arguments.ripple_only and (arguments.vdd is None or arguments.temp is None):
+        parser.error("--vdd and --temp are needed unless --ripple-only is given")
     try:
-        data = load(arguments.runs, arguments.vdd, arguments.temp, arguments.temp_vdd)
-        lines = summary(data)
+        data = None
+        lines = []
+        if not arguments.ripple_only:
+            data = load(arguments.runs, arguments.vdd, arguments.temp, arguments.temp_vdd)
+            lines = summary(data)
+        ripple = ripple_curves(Path(arguments.runs) / "ripple" / "spec" / "supply")
+        lines += ripple_summary(ripple)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    draw(data, arguments.doc)
+    if data is not None:
+        draw(data, arguments.doc)
+    draw_ripple(ripple, arguments.doc)
     print("\n".join(lines))
     return 0
 

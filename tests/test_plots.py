@@ -13,6 +13,7 @@ sys.path.insert(0, str(REPO / "scripts"))
 import plots  # noqa: E402
 
 STARTUP_NAMES = ("time", "v(vdd)", "ip1", "in1")
+RIPPLE = CASES / "plots_ripple"
 
 
 def supply_curves(name):
@@ -84,6 +85,38 @@ class Failures(unittest.TestCase):
         with self.assertRaisesRegex(plots.PlotError, "header is not"):
             plots.read_columns(CASES / "plots_startup.txt", ("time", "v(vdd)", "ip1", "in2"))
 
+    def test_ripple_missing_file(self):
+        with self.assertRaisesRegex(plots.PlotError, r"plots_ripple_absent\.txt is missing \(the supply bench"):
+            plots.read_ripple(CASES / "plots_ripple_absent.txt")
+
+    def test_ripple_missing_corner(self):
+        with self.assertRaisesRegex(plots.PlotError, r"ss_hot/ripple_ip1\.txt is missing"):
+            plots.ripple_curves(RIPPLE, ("tt", "ss_hot"))
+
+    def test_ripple_garbled_line(self):
+        with self.assertRaisesRegex(plots.PlotError, r"plots_ripple_garbled\.txt:4: not 2 numbers"):
+            plots.read_ripple(CASES / "plots_ripple_garbled.txt")
+
+    def test_ripple_header(self):
+        with self.assertRaisesRegex(plots.PlotError, r"plots_ripple_header\.txt:1: header is not frequency gain"):
+            plots.read_ripple(CASES / "plots_ripple_header.txt")
+
+    def test_ripple_zero(self):
+        with self.assertRaisesRegex(plots.PlotError, r"plots_ripple_zero\.txt:5: current per volt is 0, not positive"):
+            plots.read_ripple(CASES / "plots_ripple_zero.txt")
+
+    def test_ripple_not_a_number(self):
+        with self.assertRaisesRegex(plots.PlotError, r"plots_ripple_nan\.txt:5: not 2 numbers"):
+            plots.read_ripple(CASES / "plots_ripple_nan.txt")
+
+    def test_ripple_run_stopped_early(self):
+        with self.assertRaisesRegex(plots.PlotError, "runs from 1 kHz to 10 MHz, not 1 kHz to 100 MHz"):
+            plots.read_ripple(CASES / "plots_ripple_short.txt")
+
+    def test_ripple_point_left_out(self):
+        with self.assertRaisesRegex(plots.PlotError, r"plots_ripple_gap\.txt: no point at 10 MHz"):
+            plots.read_ripple(CASES / "plots_ripple_gap.txt")
+
     def test_command_writes_no_plot_without_its_runs(self):
         with tempfile.TemporaryDirectory() as folder:
             doc = Path(folder) / "doc"
@@ -94,6 +127,27 @@ class Failures(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertIn("values.csv is missing", result.stderr)
             self.assertFalse(doc.exists())
+
+    def test_ripple_command_reads_only_its_own_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            doc = Path(folder) / "doc"
+            result = subprocess.run(
+                [sys.executable, str(SCRIPT), folder, str(doc), "--ripple-only"],
+                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+            )
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("tt/ripple_ip1.txt is missing", result.stderr)
+            self.assertNotIn("values.csv", result.stderr)
+            self.assertFalse(doc.exists())
+
+    def test_whole_command_needs_its_points(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run(
+                [sys.executable, str(SCRIPT), folder, str(Path(folder) / "doc"), "--vdd=1.62,1.98"],
+                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+            )
+            self.assertEqual(result.returncode, 2)
+            self.assertIn("--vdd and --temp are needed", result.stderr)
 
 
 class StartupWaveform(unittest.TestCase):
@@ -115,6 +169,60 @@ class StartupWaveform(unittest.TestCase):
     def test_read_past_the_run(self):
         with self.assertRaisesRegex(plots.PlotError, "does not reach"):
             plots.value_at(self.times, self.columns["ip1"], 50.9e-6)
+
+
+class RippleCurves(unittest.TestCase):
+    frequencies = [1e3, 1e4, 1e5, 1e6, 1.25892541e6, 1e7, 1e8]
+    tt_ip1 = [0.0215, 0.0342, 0.0871, 0.0563, 0.0912, 0.438, 2.17]
+    # IP1 rises towards 100 MHz and IN1 falls, so a neighbouring point never gives the same value
+    points = {
+        ("tt", "ip1"): [0.0871, 0.0563, 0.438, 2.17],
+        ("tt", "in1"): [0.0459, 0.1324, 0.0735, 0.0311],
+        ("slow_cold", "ip1"): [0.1733, 0.0962, 0.2284, 1.406],
+        ("slow_cold", "in1"): [0.0387, 0.1108, 0.0629, 0.0276],
+        ("fast_hot", "ip1"): [0.1265, 0.0847, 0.6523, 3.084],
+        ("fast_hot", "in1"): [0.0648, 0.1871, 0.1046, 0.0447],
+    }
+    # greatest inside the band, at its 1 MHz edge and at 1 kHz; four files hold a greater point at 1.26 MHz
+    peaks = {
+        ("tt", "ip1"): (1e5, 0.0871),
+        ("tt", "in1"): (1e6, 0.1324),
+        ("slow_cold", "ip1"): (1e3, 0.3046),
+        ("slow_cold", "in1"): (1e6, 0.1108),
+        ("fast_hot", "ip1"): (1e5, 0.1265),
+        ("fast_hot", "in1"): (1e6, 0.1871),
+    }
+
+    def setUp(self):
+        self.curves = plots.ripple_curves(RIPPLE)
+
+    def test_file_read_back_exactly(self):
+        columns = plots.read_ripple(RIPPLE / "tt" / "ripple_ip1.txt")
+        self.assertEqual(columns, {"frequency": self.frequencies, "gain": self.tt_ip1})
+
+    def test_every_corner_and_output(self):
+        self.assertEqual(list(self.curves), list(plots.CORNERS))
+        for (corner, pin), expected in self.points.items():
+            with self.subTest(corner=corner, pin=pin):
+                columns = self.curves[corner][pin]
+                values = [plots.at_frequency(columns, frequency) for frequency in plots.RIPPLE_POINTS]
+                self.assertEqual(values, expected)
+
+    def test_greatest_to_1_mhz(self):
+        for (corner, pin), expected in self.peaks.items():
+            with self.subTest(corner=corner, pin=pin):
+                self.assertEqual(plots.band_peak(self.curves[corner][pin]), expected)
+
+    def test_no_value_between_points(self):
+        with self.assertRaisesRegex(plots.PlotError, "no point at 200 kHz"):
+            plots.at_frequency(self.curves["tt"]["ip1"], 200e3)
+
+    def test_summary_names_corner_output_and_frequency(self):
+        lines = plots.ripple_summary({"tt": self.curves["tt"]})
+        self.assertEqual(lines[1], (
+            "ripple IN1 tt in uA/V: 0.0459 at 100 kHz, 0.1324 at 1 MHz, 0.0735 at 10 MHz, 0.0311 at 100 MHz, "
+            "greatest to 1 MHz 0.1324 at 1 MHz"
+        ))
 
 
 if __name__ == "__main__":
