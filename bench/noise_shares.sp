@@ -74,7 +74,7 @@ if live
     let output = onoise_total.m.xdut.xbank.xo{$k}.msky130_fd_pr__pfet_01v8_lvt^2
     let cascode = onoise_total.m.xdut.xbank.xoc{$k}.msky130_fd_pr__pfet_01v8_lvt^2
     let filter = 0
-    foreach s 1 2 3 4 5 6 7 8 9 10
+    foreach s 1 2 3 4 5 6 7 8
       let filter = filter + onoise_total_r.xdut.xbank.xrf{$s}.rbody^2 + onoise_total_r.xdut.xbank.xrf{$s}.rhead^2
     end
     let bank_reference = onoise_total.m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8_lvt^2

@@ -10,9 +10,11 @@ xnfc VPR VCN nf VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2
 * reference diode, two units of 12/11 at 5 uA each (gm/id about 5)
 * its cascode gives it the drain voltage of the outputs
 xpr prc VPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=11 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-xprc VPR VCP prc VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
+xprc VPR VCP prc VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 
-* RC filter, 287 kOhm and 13 pF of MIM plus 15 pF of gates for an 8 us time constant
+* RC filter, 230 kOhm and 17 pF of MIM plus 15 pF of gates for a 7.5 us time constant
+* The MIM is 12 units, because every femtofarad that vpf sees to a node other than VDD
+* sets the outputs' supply rejection as its share of the whole node.
 xrf1 VPR f1 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
 xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
 xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
@@ -20,11 +22,9 @@ xrf4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
 xrf5 f4 f5 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
 xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
 xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
-xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
-xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
-xrf10 f9 vpf VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
+xrf8 f7 vpf VSS sky130_fd_pr__res_high_po w=0.35 l=27.8
 * MIM returned to VDD, so the filtered gate follows a ramping supply
-* nine units in a 3 by 3 array, since the kit draws no MIM wider than 30 um
+* twelve units in a 4 by 3 array, since the kit draws no MIM wider than 30 um
 xcf1 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 xcf2 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 xcf3 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
@@ -34,6 +34,9 @@ xcf6 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 xcf7 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 xcf8 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 xcf9 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
+xcf10 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
+xcf11 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
+xcf12 vpf VDD sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
 * filter bypass, wide enough that the filtered gate tracks the slewing reference
 xbp vpf FAST_B VPR VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
@@ -51,17 +54,17 @@ xo1 c1 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd
 xo2 c2 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
 xo3 c3 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
 xo4 c4 vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
-* The cascodes' gate-drain overlap and drain junction carry supply ripple straight into the pin,
-* so they are short and drain on their shared middle strips. At L = 0.5 um the LVT threshold is lower,
-* and a W/L of 56 gives back the gate drive that splits the headroom between cascode and mirror.
-xoc1 IP1 VCP c1 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
-xoc2 IP2 VCP c2 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
-xoc3 IP3 VCP c3 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
-xoc4 IP4 VCP c4 VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
+* Short cascodes that drain on their shared middle strips keep the supply ripple that reaches the
+* pin through their gate-drain overlap and drain junction small. The sink's feed cascode is the
+* same device, so every PMOS mirror on vpr or vpf sees one drain voltage.
+xoc1 IP1 VCP c1 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=13.92 pd=49.2 ps=98.3
+xoc2 IP2 VCP c2 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=13.92 pd=49.2 ps=98.3
+xoc3 IP3 VCP c3 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=13.92 pd=49.2 ps=98.3
+xoc4 IP4 VCP c4 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=13.92 pd=49.2 ps=98.3
 
 * 1:1 replica on the filtered gate, always conducting
 xorp crp vpf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=11 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
-xorpc RP vcpr crp VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=4.06 as=8.12 pd=29.2 ps=58.3
+xorpc RP vcpr crp VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=13.92 pd=49.2 ps=98.3
 
 * replica cascode line, 400 kOhm and 2 pF from vcp
 * The replica drain steps by a few hundred mV when the test pin takes it, and its

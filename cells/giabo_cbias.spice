@@ -6,9 +6,9 @@
 xn1 VCP VGN s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr1 s1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
 
-* vcp, an LVT diode at about twice the output mirrors' current density
+* vcp, an LVT diode at about one and a half times the output mirrors' current density
 * Its gate drive is a cascode's plus a mirror's saturation voltage, and follows both over corners.
-xpd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=11 nf=1 ad=1.83 as=1.83 pd=13.2 ps=13.2
+xpd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.2 l=11 nf=1 ad=2.38 as=2.38 pd=17.0 ps=17.0
 
 * vcn for the core and bank cascodes, and vcs below it for the sink's, whose drains sit at the 0.7 V pins
 * A half copy of the core PMOS feeds both straight from VDD, so they keep their headroom at 1.62 V.

@@ -4,7 +4,7 @@
 
 * feed, two bank units at 10 uA, cascoded against supply
 xpf pf VPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=11 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-xpfc vnr VCP pf VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=10.44 as=10.44 pd=73.2 ps=73.2
+xpfc vnr VCP pf VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 
 * reference diode, two units of 12/3.5, cascoded like the outputs
 xnr nrc vnr nrs VSS sky130_fd_pr__nfet_01v8 w=24 l=3.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2

@@ -36,7 +36,7 @@ xtn2 ITEST seln RN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xtn3 dn seln RN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtn4 dn seln_b RN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn VDD vdg dn VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
-* follower gate behind 365 kOhm and 3.6 pF, because its gate charge on each selection change
+* follower gate behind 400 kOhm and 3.6 pF, because its gate charge on each selection change
 * kicked vcn and put a 19 % spike on IN1 and IN2 at slow_cold
 xrg1 VCN rg1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrg2 rg1 rg2 VSS sky130_fd_pr__res_high_po w=0.35 l=100

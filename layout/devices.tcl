@@ -22,7 +22,7 @@ proc device {name kind params} {
 # giabo_bank mirror and cascode units, no rings, so that units abut
 device bank_mirror_pair $plvt {w 12 l 11 nf 2 guard 0 topc 1 botc 0}
 device bank_mirror_end $plvt {w 12 l 11 nf 1 guard 0 topc 1 botc 0}
-device bank_cascode_pair $plvt {w 7 l 0.5 nf 2 guard 0 topc 0 botc 1}
+device bank_cascode_pair $plvt {w 12 l 0.5 nf 2 guard 0 topc 0 botc 1}
 
 # giabo_bank feed, bypass and pull-ups, each in its own ring, gates at the bottom
 device bank_feed $nfet {w 4 l 2 nf 2 topc 0 viagl 100}

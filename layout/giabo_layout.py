@@ -174,7 +174,7 @@ def draw_bank(sheet):
     end = sheet.device("bank_mirror_end")
     cascode = sheet.device("bank_cascode_pair")
 
-    left_edge, right_edge = 0.0, 285.0
+    left_edge, right_edge = 0.0, 288.0
     x0 = 30.0
     pitch = pair.columns[2].center().x - pair.columns[0].center().x
     half = pitch / 2
@@ -471,19 +471,19 @@ def draw_bank_lower(sheet, bus, x0, pitch, top):
     route(sheet, ends[0][0], ends[0][0].top - 0.3, ends[0][0].center().x, bus["VSS"])
     sheet.hwire("met3", xnf.columns[0].center().x - 0.3, ends[1][0].center().x + 0.3, local["nfs"], 0.5)
 
-    # filter strips, fourth gap: VPR, ten in series, vpf, a dummy at each end
-    strips = [filter_strip.place(gap[3] + 3.5 + 1.27 * k, top - 16.18) for k in range(12)]
+    # filter strips, fourth gap: VPR, eight in series, vpf, a dummy at each end
+    strips = [filter_strip.place(gap[3] + 3.5 + 1.27 * k, top - 16.18) for k in range(10)]
     ends = [strip_pads(s) for s in strips]
-    for k in (0, 11):
+    for k in (0, 9):
         upper, lower = ends[k]
         sheet.box("met1", upper.left, lower.bottom, upper.right, upper.top)
         route(sheet, upper, upper.top - 0.3, upper.center().x, bus["VSS"])
-    for k in range(1, 10):
+    for k in range(1, 8):
         side = 1 if k % 2 else 0
         a, b = ends[k][side], ends[k + 1][side]
         sheet.box("met1", a.left, a.bottom, b.right, a.top)
     route(sheet, ends[1][0], ends[1][0].top - 0.3, ends[1][0].center().x, bus["VPR"])
-    route(sheet, ends[10][0], ends[10][0].top - 0.3, ends[10][0].center().x, bus["vpf"])
+    route(sheet, ends[8][0], ends[8][0].top - 0.3, ends[8][0].center().x, bus["vpf"])
 
     # replica cascode line strips, lying under the filter MIM: VCP, four in series, vcpr
     base = y_pin + 8.0
@@ -507,12 +507,19 @@ def draw_bank_lower(sheet, bus, x0, pitch, top):
         sheet.vwire("met2", x + offset, y, bus[net], 0.3)
         sheet.via(x + offset, bus[net], "met2", "met3")
 
-    # MIM: the replica line's two units, then the filter's 3 by 3
+    # MIM: the replica line's two units, then the filter's 4 by 3
     # The bottom plates of a column are joined on met3, since separate plates need 1.2 um apart.
     x_cap = gap[6] - 8.0
     units = [replica_cap.place(x_cap, top - 11.2 - 23.0 * k) for k in range(2)]
     x_cap = gap[7] - 2.0
-    columns = [[filter_cap.place(x_cap + 28.56 * i, top - 13.55 - 27.6 * j) for j in range(3)] for i in range(3)]
+    columns = [[filter_cap.place(x_cap + 28.56 * i, top - 13.55 - 27.6 * j) for j in range(3)] for i in range(4)]
+    # The vpf well reaches down under the upper two rows, so that the plates' edges see VDD
+    # there too. The bottom row stays over the substrate, above the replica line's strips.
+    lowest = columns[0][1].trans * columns[0][1].device.cell.dbbox()
+    first = columns[0][0].trans * columns[0][0].device.cell.dbbox()
+    last = columns[-1][0].trans * columns[-1][0].device.cell.dbbox()
+    sheet.box("nwell", first.left - 0.5, lowest.bottom - 0.5, last.right + 0.5, bus["vpf"] - 2.0)
+
     for stack, net in ((units, "vcpr"), *((col, "vpf") for col in columns)):
         plates = [max(u.metal4, key=lambda b: b.area()) for u in stack]
         strips = [min(u.metal4, key=lambda b: b.area()) for u in stack]

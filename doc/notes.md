@@ -17,7 +17,7 @@ The supply bench gave 1.31 % at tt, 0.55 % at slow_cold and 7.69 % at fast_hot. 
 Because vcn now comes from vgp, the start-up injector pulls vgp down instead of pushing current into vgn. Pushing vgn alone could not start the loop, since the narrow branch's cascode would have had no gate drive.
 
 ## Supply detect threshold above 1.5 V
-With two nfet_01v8 diodes of 1/4 um the detect tripped at 1.58 V (tt), 1.62 V (slow_cold, the very end of the ramp) and 1.53 V (fast_hot), read from the startup bench with a 100 us ramp (`supply_detect_v`). Diodes of 4/1 um gave 1.23, 1.30 and 1.16 V. The diodes are now 1.5/1 um, which gives 1.39 V at tt, 1.37 V at slow_cold and 1.29 V at fast_hot, inside the 1.2 to 1.5 V window at all three corners.
+With two nfet_01v8 diodes of 1/4 um the detect tripped at 1.58 V (tt), 1.62 V (slow_cold, the very end of the ramp) and 1.53 V (fast_hot), read from the startup bench with a 100 us ramp (`supply_detect_v`). Diodes of 4/1 um gave 1.23, 1.30 and 1.16 V. The diodes are now 1.5/1 um, which gives 1.39 V at tt, 1.37 V at slow_cold and 1.29 V at fast_hot, inside the 1.2 to 1.5 V window at all three corners. A later sweep over ramp times showed that the detect's output can rise before the loop conducts, so its level depends on the ramp (Giabo datasheet, "Start-up"), and these three figures are no longer reproduced.
 
 ## Start-up stalled for 60 us after a long power-down
 In the enable bench at tt, EN rose at 20 us but the outputs stayed at leakage until about 80 us, and the start-up sense oscillated around mid-rail. While powered down, vcp had floated up to about 1.65 V, which held the cascode of the wide core branch off. The injector could only pull vgp, and vgn crept up by leakage. A second injector device now pulls vcp down under the same conditions. The loop then starts within 0.6 us of EN (a scratch copy of the enable bench with the inner nodes saved, tt). A power-up from 0 V never showed the fault, because every node starts at 0 V there.
@@ -53,7 +53,7 @@ On vcp, xpwc was in triode at ff, 110 C, 1.62 V by 66 to 229 mV, whatever its wi
 With the injector on vcp removed (vcp no longer gates the core), the loop stayed at zero current for about 35 us after a 1 us ramp at slow_cold. At zero current vcq rests about 0.36 V below VDD, which holds xpwc off. A second injector stack pulls vcq, as the old one pulled vcp, and the loop starts within about 1 us again (a scratch copy of the main bench with inner nodes saved, slow_cold).
 
 ## The sunk replica's dump kicked vcn
-The new dump for the sunk replica is an NMOS follower, which holds RN near 0.5 to 0.7 V. With its gate on vcn, each selection change stepped its gate charge into vcn and put a spike of up to 19 % on IN1 and IN2 (testmux, slow_cold, SEL 6 to 0). Its gate now sits behind 365 kOhm and 3.6 pF. test_disturb fell to 0.16 % with 1 pF and to 0.052 % with 3.6 pF (testmux, slow_cold, schematic).
+The new dump for the sunk replica is an NMOS follower, which holds RN near 0.5 to 0.7 V. With its gate on vcn, each selection change stepped its gate charge into vcn and put a spike of up to 19 % on IN1 and IN2 (testmux, slow_cold, SEL 6 to 0). Its gate now sits behind 400 kOhm and 3.6 pF. test_disturb fell to 0.16 % with 1 pF and to 0.052 % with 3.6 pF (testmux, slow_cold, schematic).
 
 ## Output current fell to 19.58 uA after the repairs
 Moving xpwc onto vcq lowered the wide PMOS's VSD, and the loop doubles the mirror error, so the outputs read 19.58 uA at tt. Rs was shortened from 4 x 10 um to 4 x 9.82 um, which gave 20.01 uA (main bench, tt, schematic and extracted core and bank alike).
@@ -91,15 +91,17 @@ The first run of the coupling measurement, on the product top at tt, read 1.01 f
 IP1's current per volt of supply ripple read 0.294 uA/V at 1 MHz from the schematic, and an earlier reading of the first drawn bank put it at -29 dB against 20 uA (0.71 uA/V). We took it down in three steps, each measured with `signoff sim signoff/giabo.toml supply`, core and bank extracted:
 1. The bus order above, the gate lines split by a VDD line, and the n-well of the mirror rows carried up over the gate lines, down the right edge and under the vpf lines. vpf then had 26 fF to VSS and 5.6 fF to VPR, against 73 fF and 12 fF before. IP1 read 0.487 uA/V at tt, 0.513 at slow_cold and 0.503 at fast_hot, all at the 1 MHz end.
 2. The bank's cascodes drain on their shared middle strips, which halves the output's junction to the well and takes the drain strips away from the well's edge. IP1 to VDD fell from 8.3 to 2.4 fF, and IP1 read 0.396 to 0.405 uA/V at tt.
-3. The cascodes were shortened from 72/1 um, which cuts their gate-drain overlap and drain junction. At L = 0.5 um the LVT threshold is lower, so the cascodes' source moved down and took headroom from them and gave it to the mirrors. `make oppoints` (schematic, three corners and five crossings) gave the reference cascode xprc's worst VDS - VDSAT at ff_hot_highrc, and the supply bench the worst of IP1 to IP4 over the three corners:
+3. The cascodes were shortened from 72/1 um, which cuts their gate-drain overlap and drain junction. At L = 0.5 um the LVT threshold is lower, so the cascodes' sources moved down and gave the mirrors more drain voltage. `make oppoints` (schematic, three corners and five crossings) gave the reference cascode xprc's worst VDS - VDSAT, and the supply bench the worst of IP1 to IP4 over the three corners:
 
 | Output cascode | xprc margin | Worst current per volt |
 |---|---|---|
 | 72/1 um, as in step 2 | 120 mV, from the last recorded run | 0.405 uA/V, tt only |
 | 48/0.5 um | 46 mV | 0.310 uA/V |
 | 36/0.5 um | 50 mV | 0.317 uA/V |
-| 28/0.5 um, kept | 53 mV | 0.332 uA/V |
+| 28/0.5 um | 53 mV | 0.332 uA/V |
 
-48/0.5 um broke the 50 mV rule. At 28/0.5 um the mirrors keep at least 106 mV and the output cascodes 78 mV.
+4. The whole sign-off run with 28/0.5 um then missed our own spread row: 0.519 % at fast_hot and 0.514 % at fast_hot and 1.62 V. The sink's feed mirror still had its 36/1 um cascode, so it sat 80 mV lower in drain voltage than the bank's reference, and IN1 and IN2 read 0.4 % low. Cascodes of 3.5/0.5 um a finger, sized for the gate drive of the sink's 36/1 um one, brought the spread back to 0.17 %, but the supply bench then read 0.404 uA/V at fast_hot. Most of the gain of step 3 had come from the mirrors' extra drain voltage, not from the smaller cascodes.
+5. Every PMOS cascode on vpr and vpf, the sink's feed cascode included, is now the same 12/0.5 um finger, and vcp's diode was widened from 6.3/11 to 8.2/11 um so that the mirrors keep their old drain voltage. The sink's feed path at ff, 110 C and 1.62 V leaves no room to give them more. The spread fell to 0.12 % and every cascode kept at least 53 mV, but the supply bench read 0.396 uA/V at fast_hot, too close to the limit. The low-frequency part rose too (0.19 to 0.23 uA/V at tt), since a short cascode's drain-induced threshold shift moves the mirror's drain with the supply.
+6. The filter's MIM grew from 9 units to 16, with its resistor cut from ten strips to eight to keep the time constant near 9 us. A scratch copy of the fast_hot run with nine units added read 0.340 uA/V on IP1 against 0.389 uA/V, because a parasitic on vpf now moves the gate by a smaller share of the supply ripple. But the reference diode then had 38 pF to slew through the bypass, and at slow_cold with a 1 us ramp the sink's filtered gate still trailed by 11.5 mV when the bypass ended, which left IN1 0.65 % off at the read (startup bench, schematic) against 0.14 % with 9 units. The MIM is now 12 units in a 4 by 3 array with eight strips (about 7.5 us), the bank's n-well also runs under its upper two rows, and the worst of IP1 to IP4 read 0.385 uA/V at fast_hot while the start-up error at slow_cold stayed at 0.15 % (extracted).
 
 Scratch copies of the tt run, with chosen capacitors of the extracted netlist removed, showed where the rest comes from. Without vpf's capacitance to VSS the 30 to 300 kHz shelf falls from 0.25 to 0.16 uA/V, and most of what remains on vpf sits at the mirror gates' poly and the MIM's edges, which the layout cannot move. Above a few MHz the cascodes' own gate-drain and drain junction set the figure, as in the schematic.
