@@ -28,7 +28,7 @@ The plan was reviewed before any circuit was drawn, by reading only, and the fau
    * - C
      - A one-shot fired by the loop alone ends long before a slow ramp reaches 1.62 V.
      - thin margin on startup_ramp
-     - The timer runs only while the supply detect is high and the loop conducts. The detect trips at 1.39 V (tt), 1.37 V (slow_cold) and 1.29 V (fast_hot).
+     - The timer runs only while the supply detect is high and the loop conducts. The detect tripped at 1.39 V (tt), 1.37 V (slow_cold) and 1.29 V (fast_hot) on a 100 us ramp, a level that depends on the ramp (D4).
      - startup at 100 us, printing supply_detect_v and the gate error at the end of the bypass
      - The timer starts only once the detect is high, and startup_ramp is met with the 100 us ramp at every corner.
    * - D
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was drawn, by reading only, and the fau
    * - 5
      - The serial port's bit order and load edge are undefined, so a tester may load KICK instead of SEL 1.
      - misread protocol
-     - Bit 4 is sent first, five rising TCK edges with TLD low shift the word, and a sixth edge with TLD high loads it without shifting. The README gives the protocol.
+     - Bit 4 is sent first, five rising TCK edges with TLD low shift the word, and a sixth edge with TLD high loads it without shifting. The datasheet gives the protocol.
      - tests/ctrl/run_ctrl_shift.sh on the gate netlist, and the testmux and pdkick benches
      - All nine gate-level checks pass, and every load in testmux and pdkick reached the register.
 
@@ -185,3 +185,61 @@ A reading of the first cut's netlists and operating points at the corners and at
      - vcp and the step between vcn and vcs were retuned.
      - ``make oppoints``
      - 57 mV and 73 mV.
+
+Review of the drawn bank
+------------------------
+
+A reading and runs of the whole circuit with giabo_core and giabo_bank extracted found the faults D1 to D5, which the drawing of the bank, the documents and the benches had brought in and which no row saw. D6 and D7 were found by the new rows while D1 and D2 were repaired. Unless a row names another run, its result is from ``signoff run signoff/giabo.toml`` of the revision that adds these rows, with giabo_core and giabo_bank simulated from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - D1
+     - In an earlier reading of the first drawn bank, a 0.5 V step with 1 ns edges on IP1's pin moved about 8 fC into IP2 (a 2 ns spike of 10 to 21 % of its current) with the bank extracted, against 0.2 fC from the schematic. The four output lines, VPR and vpf were adjacent met3 lines at 1.6 um pitch across the bank, with 18 fF between neighbours.
+     - breaks a neighbouring PLL's bias on a clock buffer's edges
+     - Every output line runs between VSS lines and vpf between VDD lines. An output never runs beside VDD.
+     - New row output_coupling: the main bench steps IP1's pin to 0.2 V and IN1's to 1.2 V and back, with 1 ns edges, and reads the charge into every other output within 100 ns
+     - Worst 0.302 fC into IN2 at fast_hot, 0.256 fC at tt, where IP2 takes 0.21 fC. Any two outputs now extract to 0.23 fF.
+   * - D2
+     - In an earlier reading of the first drawn bank, IP1's current per volt of supply ripple read -32.4, -29.0 and -13.5 dB against 20 uA at 100 kHz, 1 MHz and 10 MHz with the bank extracted, against -44.5, -36.9 and -18.7 dB from the schematic. vpf had 73 fF to VSS, 18 fF to IP4 and 12 fF to VPR, and each output line about 9 fF to VDD.
+     - breaks the supply rejection that the filter is there for
+     - vpf between VDD lines, the gate lines split by a VDD line and the n-well carried under every vpf line; cascodes that drain on their shared middle strips; every PMOS cascode on vpr and vpf the same 12/0.5 um finger with vcp's diode widened to 8.2/11 um, so that the mirrors keep one drain voltage; a filter MIM of 12 units instead of 9. The attempts are in the design notes.
+     - New row supply_rejection: the supply bench's ac run, 1 kHz to 1 MHz, every output, at the corner's supply; the curve to 100 MHz with ``make plot-ripple``
+     - Worst 0.378 uA/V (IP1 to IP4, fast_hot), 0.337 uA/V at tt and 0.353 uA/V at slow_cold. IP1 at tt reads 0.329, 1.89 and 15.4 uA/V at 1, 10 and 100 MHz (-35.7, -20.5 and -2.3 dB against 20 uA). vpf extracts to 26 fF to VSS and 5.6 fF to VPR, and IP1 to 1.7 fF to VDD.
+   * - D3
+     - With IP3's output cascode drains opened in the extracted bank at slow_cold, IP3 carries nothing and ITEST with SEL = 3 still reads 14.052 uA, as on a good die. SEL 1 to 4 read one replica, and SEL 5 and 6 another.
+     - test escape
+     - None. A replica for every output would add about 80 uA and break supply_current. The datasheet's test section says what a tester screens.
+     - testmux at slow_cold, and a copy of its deck with the four drains moved to an unconnected node
+     - Good die IP3 14.082 uA and ITEST 14.052 uA, opened cascode IP3 0 and ITEST 14.052 uA (testmux runs on an intermediate revision of the bank, during the repair of D2).
+   * - D4
+     - The README repeated the pins, the register and the operation, and had drifted from the netlists (sense switched off, start-up under 1 nA, a 5 to 11 us bypass, an 8 us filter). The supply detect was given one level a corner (case C), but it tripped at 1.198 V on a 10 us ramp and 1.008 V on a 30 us ramp at fast_hot.
+     - misread design
+     - Operation, pins and the register are given once, in the datasheet. The detect level is given against ramp time, with the reason (its output can rise before the loop conducts).
+     - startup at the three corners with ramps of 1, 10, 30 and 100 us
+     - Trip levels of 0.83 to 1.80 V, in the datasheet's start-up section.
+   * - D5
+     - No bench simulated the product top giabo. Every one took giabo_open and joined VGN and VGNI through a 0 V source.
+     - the top an integrator places was never judged
+     - The main bench instantiates giabo for every output and the supply current, and a second copy through giabo_open for the start-up devices' own supply.
+     - main at the three corners
+     - main_typical 19.96 uA, supply_current 92.8 uA and startup_current 0.152 uA (fast_hot) on the product top, with the probe copy read for the start-up supply only.
+   * - D6
+     - The first coupling run read 1.01 fC from IN1's edges into IN2 (tt). vcs, the sink's cascode line, is held only by a 0.5/2.7 um diode.
+     - breaks output_coupling
+     - 1.9 pF of MIM from the sink's cascode line to VSS.
+     - output_coupling
+     - IN2 now takes 0.302 fC at most.
+   * - D7
+     - With only the bank's cascodes shortened to 28/0.5 um, the mirrors on vpr sat 80 mV deeper than the sink's feed mirror, and the spread of the six outputs read 0.519 % at fast_hot.
+     - breaks output_spread
+     - The sink's feed cascode is the same device as the bank's, and vcp's diode sets one drain voltage for all of them.
+     - output_spread and output_spread_hot_lowv
+     - output_spread 0.125 % (fast_hot), output_spread_hot_lowv 0.172 %, and every conducting mirror and cascode keeps at least 53 mV (``make oppoints``).

@@ -1,6 +1,6 @@
 # Giabo
 
-Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers of an accelerator die, designed at transistor level on SKY130 (sky130A). A self-biased beta-multiplier core sets a current whose transconductance tracks 1/Rs. A cascoded PMOS bank behind an RC filter sources four 20 uA outputs, and a filtered, cascoded NMOS mirror sinks two more. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of any output to one test pin, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
+Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers of an accelerator die, designed at transistor level on SKY130 (sky130A). A self-biased beta-multiplier core sets a current whose transconductance tracks 1/Rs. A cascoded PMOS bank behind an RC filter sources four 20 uA outputs, and a filtered, cascoded NMOS mirror sinks two more. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of the sourced or of the sunk outputs to one test pin, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
 
 ```
    EN TCK TDI TLD TRST_N --> giabo_ctrl (SystemVerilog, sky130_fd_sc_hd) --> TDO
@@ -17,26 +17,28 @@ Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers 
                                                replica on vnf --rn------> to ITEST or a dump
 ```
 
+Operation, the pins, the test register and its timing are described in the Giabo datasheet, which gives every figure with the run that made it.
+
 ## Results
 
-giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The run is `.ci/run` (which calls `make test`) on a clean clone of the revision that adds the datasheet, with an empty HOME. It ended SIGNOFF PASS on all three configurations and took 28.0 minutes on 8 cores with the machine otherwise idle, and 32.7 minutes in a second run of a later revision that changed only a script's reader, with the same figures. The logic rows come from Icarus and the flow rows from OpenROAD in the same run. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
+giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The judged outputs are those of the product top giabo. The run is `signoff run` on the three configurations of the revision that adds the output-coupling and supply-rejection rows, which ended SIGNOFF PASS on all three in 27.1 minutes on 8 cores; `.ci/run` on a clean clone is timed under "Building and testing". The logic rows come from Icarus and the flow rows from OpenROAD in the same run. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Output current, typical | 19.4 to 20.6 uA | 19.96 uA | tt |
-| Output current, every corner | 10 to 40 uA | 14.08 to 29.66 uA | slow_cold, fast_hot |
-| Supply current less delivered outputs | at most 100 uA | 92.7 uA | tt |
+| Output current, every corner | 10 to 40 uA | 14.08 to 29.69 uA | slow_cold, fast_hot |
+| Supply current less delivered outputs | at most 100 uA | 92.8 uA | tt |
 | Start-up devices' current, live | at most 1 uA | 0.152 uA | fast_hot |
 | gm Rs change from typical | within 10 % | -1.47 % | fast_hot, 110 C |
-| Supply sensitivity, 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 0.59 %, stretch met | fast_hot |
-| Start-up error 50 us after 1.62 V, 1 us and 100 us ramps | at most 1 % | 0.039 % | slow_cold, 1 us |
-| Start-up error 50 us after EN | at most 1 % | 0.012 % | slow_cold |
+| Supply sensitivity, 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 0.68 %, stretch met | fast_hot |
+| Start-up error 50 us after 1.62 V, 1 us and 100 us ramps | at most 1 % | 0.150 % | slow_cold, 1 us |
+| Start-up error 50 us after EN | at most 1 % | 0.058 % | slow_cold |
 | Core loop gain | at most -2 dB | -5.11 dB | fast_hot |
-| Output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 6.70 nA, stretch met | fast_hot |
-| Test pin against selected output | within 2 % | 0.11 % | slow_cold |
-| Output change on a selection change | at most 0.2 % | 0.051 % | slow_cold |
-| Sigma of any output pair, 30 samples | at most 1 % | 0.58 % (IP3 to IN2) | tt |
-| Model against extracted transistors, each output and ITEST | within 3 % | 0.160 % | fast_hot |
+| Output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 6.65 nA, stretch met | fast_hot |
+| Test pin against selected output | within 2 % | 0.26 % | slow_cold |
+| Output change on a selection change | at most 0.2 % | 0.026 % | slow_cold |
+| Sigma of any output pair, 30 samples | at most 1 % | 0.43 % (IN1 to IN2) | tt |
+| Model against extracted transistors, each output and ITEST | within 3 % | 0.268 % | slow_cold |
 | Failed checks of the logic testbench | none | 0 of 79 | RTL in Icarus |
 | Unknown outputs after reset | none | 0 | RTL and gate netlist in Icarus |
 | Setup slack of the routed logic, 5 % derate | at least 0 | 5.67 ns | slow Liberty corner |
@@ -49,24 +51,26 @@ Our own rows are in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Spread of the six outputs | at most 0.5 % | 0.138 % | slow_cold |
-| Spread of the six outputs, ff, 110 C, 1.62 V | at most 0.5 % | 0.142 % | fast_hot at 1.62 V |
-| Error 50 us after EN returns from 1 us low | at most 1 % | 0.0016 % | slow_cold |
+| Charge a 0.5 V, 1 ns step on IP1's or IN1's pin moves into any other output | at most 1 fC | 0.302 fC (IN2) | fast_hot |
+| Each output's current per volt of supply ripple, 1 kHz to 1 MHz | at most 0.4 uA/V | 0.378 uA/V (IP1 to IP4) | fast_hot |
+| Spread of the six outputs | at most 0.5 % | 0.125 % | fast_hot |
+| Spread of the six outputs, ff, 110 C, 1.62 V | at most 0.5 % | 0.172 % | fast_hot at 1.62 V |
+| Error 50 us after EN returns from 1 us low | at most 1 % | 0.0018 % | slow_cold |
 | Supply current with PD set | at most 2 uA | 0.35 uA | fast_hot |
-| Outputs and test pin with PD set | at most 0.1 uA | 0.0056 uA | fast_hot |
-| Error 50 us after PD is cleared | at most 1 % | 0.013 % | slow_cold |
+| Outputs and test pin with PD set | at most 0.1 uA | 0.0057 uA | fast_hot |
+| Error 50 us after PD is cleared | at most 1 % | 0.027 % | slow_cold |
 | Outputs and test pin while KICK is set | at most 0.1 uA | 0.0056 uA | fast_hot, also at 1.62 V |
-| Error 50 us after KICK is released | at most 1 % | 0.013 % | slow_cold |
-| Test pin against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 0.80 % | tt |
-| Start-up error after a 1 us ramp, every one of 30 mismatch samples | at most 1 % | 0.096 % | slow_cold |
-| Sigma of any output pair, 30 samples, slow_cold and fast_hot | at most 1 % | 0.70 % (IP3 to IN2) | slow_cold |
+| Error 50 us after KICK is released | at most 1 % | 0.026 % | slow_cold |
+| Test pin against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 1.03 % | tt |
+| Start-up error after a 1 us ramp, every one of 30 mismatch samples | at most 1 % | 0.29 % | slow_cold |
+| Sigma of any output pair, 30 samples, slow_cold and fast_hot | at most 1 % | 0.49 % (IP2 to IN1) | slow_cold |
 
 Each drawn block has a configuration of its own, run in the same CI sequence, with zero DRC errors and an LVS match:
 
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
 | giabo_core | Current of both loop branches | 12 to 36 uA | 14.23 to 29.78 uA (slow_cold, fast_hot) | 40641 um2 |
-| giabo_bank | Each output and the replica against twice the feed | within 1 % | 0.103 % (fast_hot) | 41896 um2 |
+| giabo_bank | Each output and the replica against twice the feed | within 1 % | 0.207 % (fast_hot) | 44692 um2 |
 
 Four planted faults run in the same sequence, each a patch that signoff applies to a copy of the project:
 
@@ -77,40 +81,7 @@ Four planted faults run in the same sequence, each a patch that signoff applies 
 | logic_load_every_clock | the control register loaded on every TCK edge instead of on TLD | logic_failures (giabo.toml) |
 | layout_dummy_touch | a dummy Rs strip drawn touching an active strip | lvs (giabo_core.toml) |
 
-The datasheet, with pins, timing, operation and every figure by its source, is doc/datasheet.md. The corners, the five crossings of the specification's ranges and the headroom of every mirror are in doc/corners.md. What is not met or not built yet is listed in signoff/pending, which CI prints.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, junction -20 to 110 C |
-| EN | input | block enabled when high; low powers every branch down |
-| TCK, TDI, TLD | input | serial test port |
-| TRST_N | input | asynchronous clear of both registers, active low; tied low in the application |
-| TDO | output | bit 4 of the shift register, for chain tests |
-| IP1 to IP4 | output | 20 uA sourced into a next stage near 0.7 V |
-| IN1, IN2 | output | 20 uA sunk from a next stage near 0.7 V |
-| ITEST | output | replica of the selected output; high impedance when none is selected |
-
-## Test register
-
-| Bits | Name | Reset | Effect |
-|---|---|---|---|
-| 2:0 | SEL | 0 | 1 to 4 select IP1 to IP4, 5 and 6 select IN1 and IN2, 0 and 7 select nothing |
-| 3 | PD | 0 | powers the whole block down for the quiescent-current test |
-| 4 | KICK | 0 | holds the core at zero current; on release the start-up restarts it |
-
-A word is sent with bit 4 first. Each rising TCK edge with TLD low shifts one bit in from TDI, so five edges place the word. A sixth rising edge with TLD high copies the shift register into the control register and does not shift. To select IP1, for example, the tester sends 0, 0, 0, 0, 1 on five edges and then raises TLD for one more edge. TRST_N must be high for the register to load. EN is combined with PD without a clock, so with TRST_N tied low the block starts from EN alone.
-
-## Operation
-
-At power-up the start-up branch sees the loop at zero current and pulls the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the supply detect is high (it trips near 1.3 to 1.5 V) and the loop conducts, a timer of about 5 to 11 us keeps both filter resistors shorted, so the filtered gates follow their references while these slew. The filter then settles the last millivolts with its 8 us time constant. When the timer runs out it latches, and the sense, the supply detect and the timer's charge path are switched off, so the start-up devices draw only leakage (well under 1 nA at tt). Every start-up device runs from its own supply port inside the core, which the top level ties to VDD and the benches read on its own. EN low, PD or KICK discharges the timer and rearms the start-up, so every start, including a quick re-enable, gets the whole bypass. The sense stays on, so a supply dip or an EN glitch that stops the loop resets the timer and restarts it.
-
-Each filter capacitor returns to the rail of its own mirror, so the filtered gates follow a ramping supply. The sink is fed from the unfiltered bank gate, so every output sees exactly one filter pole.
-
-The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at about twice the output mirrors' current density. vcn, for the core's and bank's NMOS cascodes, sits a resistor step above vcs, an NMOS diode that biases the sink's cascodes, whose drains are held at the 0.7 V pins. The core's wide PMOS has its own cascode line vcq from a standard-VT diode. Every mirror and cascode then keeps at least 57 mV of VDS - VDSAT at the three corners and the five crossings (`make oppoints`, schematic).
-
-In test mode the replica on the selected side is switched from its local dump to ITEST, which the tester holds near 0.7 V. The dumps sit near the pin voltage too (a wide NMOS diode for the sourced replica, an NMOS follower for the sunk one), so a selection change steps the replica's drain by a few hundred millivolts at most. Both replicas always conduct, and their cascodes have lines of their own, so a selection change moves no output gate or cascode line. PD turns every branch off and takes ITEST to high impedance. The filtered gates are pulled to their rails through the bypass switches, which the timer holds on while off or kicked, so no pull device sits on a filtered gate while the block runs.
+The corners, the five crossings of the specification's ranges and the headroom of every mirror are in "Corners, crossings and operating points". What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Building and testing
 
@@ -136,7 +107,7 @@ Run one bench at one corner while designing:
 
 The model bench (scripts/model_bench.py) fits the real-number model from block runs at each corner and compares it with the whole circuit. The logic bench (scripts/logic_bench.py) runs the self-checking testbench bench/logic_tb.sv and the reset test bench/reset_tb.sv in Icarus. The flow bench (scripts/flow_ctrl.sh) runs giabo_ctrl through the stock OpenROAD flow with flow/config.mk and flow/constraint.sdc into build/flow/ and times it at the slow and fast Liberty corners.
 
-Three runs are made by hand and recorded in doc/corners.md, outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. `make plots` runs the whole circuit over supply, temperature and time and redraws the datasheet's curves in doc/. It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
+Three runs are made by hand and recorded in "Corners, crossings and operating points", outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. `make plots` runs the whole circuit over supply, temperature, time and frequency and redraws the datasheet's curves in doc/, and `make plot-ripple` redraws only the supply-rejection curve from its own run of the supply bench. Both need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Files
 

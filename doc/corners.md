@@ -12,48 +12,48 @@ The three sign-off corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, h
 
 ## Headroom of every mirror and cascode
 
-`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA, from the run made after the bank's output cascodes were shortened to 28/0.5 um. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
+`make oppoints` settles the whole circuit from a 1 us ramp and prints VDS - VDSAT of every MOSFET of giabo_core, giabo_cbias, giabo_bank and giabo_sink at the three corners and the five crossings, from the schematic. The table below is the worst of the eight corners for each device that carries more than 0.5 uA, from the run made after the bank's cascodes and the sink's feed cascode became the same 12/0.5 um finger and vcp's diode was widened to 8.2/11 um. The devices left out are switches, logic and start-up devices, which are off or idle once the block runs (the report lists them too, with their currents).
 
 | Device | Worst VDS - VDSAT (mV) | Where |
 |---|---|---|
-| xbank.xprc | 53 | ff_hot_highrc |
+| xsink.xpfc | 53 | ff_hot_lowv |
 | xsink.xornc | 57 | ss_hot |
-| xsink.xpfc | 58 | ff_hot_lowv |
 | xsink.xoc1 | 61 | fast_hot |
 | xsink.xoc2 | 61 | fast_hot |
-| xbank.xorpc | 62 | ss_cold_lowrc |
 | xcore.xpw | 64 | ss_hot |
-| xsink.xpf | 66 | ff_hot_lowv |
+| xbank.xorp | 70 | ss_cold_lowrc |
 | xcore.xpwc | 70 | ff_hot_lowv |
-| xsink.xorn | 73 | ff_cold |
-| xbank.xnfc | 74 | ff_hot_lowv |
-| xsink.xo1 | 75 | ff_cold |
-| xsink.xo2 | 75 | ff_cold |
-| xsink.xnr | 76 | ff_cold |
-| xbank.xoc1 | 78 | ff_hot_lowv |
-| xbank.xoc2 | 78 | ff_hot_lowv |
-| xbank.xoc3 | 78 | ff_hot_lowv |
-| xbank.xoc4 | 78 | ff_hot_lowv |
-| xbank.xorp | 88 | ss_cold_lowrc |
+| xsink.xorn | 72 | ff_cold |
+| xbank.xnfc | 73 | ff_hot_lowv |
+| xsink.xo1 | 74 | ff_cold |
+| xsink.xo2 | 74 | ff_cold |
+| xsink.xpf | 74 | ff_hot_lowv |
+| xsink.xnr | 75 | ff_cold |
+| xbank.xpr | 80 | ff_hot_lowv |
+| xbank.xo1 | 82 | ff_hot_lowv |
+| xbank.xo2 | 82 | ff_hot_lowv |
+| xbank.xo3 | 82 | ff_hot_lowv |
+| xbank.xo4 | 82 | ff_hot_lowv |
 | xbank.xnf | 90 | ff_cold |
 | xcore.xn2 | 91 | ff_cold |
-| xbank.xo1 | 106 | slow_cold |
-| xbank.xo2 | 106 | slow_cold |
-| xbank.xo3 | 106 | slow_cold |
-| xbank.xo4 | 106 | slow_cold |
+| xbank.xorpc | 101 | ss_cold_lowrc |
 | xcbias.xpm | 106 | ff_hot_lowv |
-| xbank.xpr | 107 | ss_hot |
-| xcbias.xn1 | 157 | ff_hot_lowv |
+| xbank.xprc | 108 | ff_hot_highrc |
+| xbank.xoc1 | 144 | ff_hot_lowv |
+| xbank.xoc2 | 144 | ff_hot_lowv |
+| xbank.xoc3 | 144 | ff_hot_lowv |
+| xbank.xoc4 | 144 | ff_hot_lowv |
 | xcore.xpu | 206 | ff_hot_highrc |
-| xsink.xnrc | 212 | fast_hot |
+| xsink.xnrc | 213 | fast_hot |
+| xcbias.xn1 | 242 | ff_hot_lowv |
 | xcbias.xnq | 257 | ss_cold_lowrc |
-| xcbias.xpd | 366 | ff_hot_highrc |
+| xcbias.xpd | 351 | ff_hot_highrc |
 | xcore.xn2c | 383 | ss_cold_lowrc |
 | xcore.xn1 | 514 | ff_hot_highrc |
 | xcbias.xnd | 555 | ff_hot_highrc |
 | xcbias.xpq | 783 | ff_hot_highrc |
 
-Every conducting mirror and cascode keeps at least 53 mV. The tightest is the bank's reference cascode xprc at ff_hot_highrc, whose drain sits at the reference diode's gate rather than at a 0.7 V pin. The sink's feed cascode at ff_hot_lowv, where 1.62 V must hold the feed mirror's VDSAT, its cascode and the sink's reference diode, and the sink replica's cascode at ss_hot follow at 58 and 57 mV.
+Every conducting mirror and cascode keeps at least 53 mV. The tightest is the sink's feed cascode at ff_hot_lowv, where 1.62 V must hold the feed mirror's VDSAT, its cascode and the sink's reference diode. That path sets vcp, and so the drain voltage of every PMOS mirror on vpr and vpf, since they must all sit at one drain voltage to keep their ratio.
 
 ## Crossings
 
@@ -77,6 +77,6 @@ Every conducting mirror and cascode keeps at least 53 mV. The tightest is the ba
 | test_tracking | at most 2 % | 0.146 % | ss_cold_lowrc |
 | test_disturb | at most 0.2 % | 0.057 % | ff_cold |
 
-No row was missed at a crossing. These crossing runs predate the repair of the drawn bank (the shielded buses and the shorter output cascodes) and were not made again after it. The start-up current is highest at ff_cold, where the sense's weak chain, whose gates sit at VDDS, conducts most. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
+No row was missed at a crossing. These crossing runs predate the repair of the drawn bank (the shielded buses, the shorter cascodes, the wider vcp diode and the larger filter MIM) and were not made again after it. The start-up current is highest at ff_cold, where the sense's weak chain, whose gates sit at VDDS, conducts most. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
 
 Before the repairs, the same crossings found the start-up current at 1.01 uA with only part of the start-up devices counted (ff, -20 C, 1.98 V), five devices out of saturation at ff, 110 C and 1.62 V, and kick_hold at 0.110 uA at ff_hot_highrc. The design review table lists each with its fix.

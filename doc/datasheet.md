@@ -1,6 +1,6 @@
 # Giabo datasheet
 
-Giabo is a constant-gm bias generator for the PLLs and clock buffers of an accelerator die, on SKY130 (sky130A, 1.8 V devices). A self-biased beta multiplier with K = 4 sets a core current whose transconductance tracks 1/Rs, where Rs is a res_high_po resistor at the source of the wide PMOS in its own n-well. A cascoded PMOS mirror bank behind an RC filter sources four 20 uA outputs (IP1 to IP4), and a cascoded, degenerated NMOS mirror fed from the bank's unfiltered gate sinks two more (IN1, IN2). Each output sees exactly one filter pole, at 15 to 22 kHz over the corners. A start-up branch on its own supply port starts the loop from zero supply and then draws about 0.15 uA. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of any output to the test pin ITEST, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up. No trim is applied.
+Giabo is a constant-gm bias generator for the PLLs and clock buffers of an accelerator die, on SKY130 (sky130A, 1.8 V devices). A self-biased beta multiplier with K = 4 sets a core current whose transconductance tracks 1/Rs, where Rs is a res_high_po resistor at the source of the wide PMOS in its own n-well. A cascoded PMOS mirror bank behind an RC filter sources four 20 uA outputs (IP1 to IP4), and a cascoded, degenerated NMOS mirror fed from the bank's unfiltered gate sinks two more (IN1, IN2). Each output sees exactly one filter pole, at 15 to 22 kHz over the corners. A start-up branch on its own supply port starts the loop from zero supply and then draws about 0.15 uA. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of the sourced or of the sunk outputs to the test pin ITEST, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up. No trim is applied.
 
 Figures in this datasheet come from these runs:
 
@@ -11,6 +11,8 @@ Figures in this datasheet come from these runs:
 | model | the real-number model, fitted from extracted block runs at each corner (see "Real-number model") | the model bench of the sign-off run |
 | curves | the whole circuit as in the sign-off run, swept | `make plots` |
 | noise shares | the whole circuit from schematics, typical corner | `make noise-shares` |
+| supply detect | the whole circuit as in the sign-off run, startup bench over four ramp times | `signoff sim signoff/giabo.toml startup --corner tt,slow_cold,fast_hot --at tramp=1u,10u,30u,100u` |
+| open cascode | the whole circuit as in the sign-off run, testmux bench at slow_cold, and a copy of its deck with one output cascode opened (see "Test mode") | `signoff sim signoff/giabo.toml testmux --corner slow_cold`, then `ngspice -b run.sp` on the edited copy |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 
@@ -58,60 +60,105 @@ EN and TRST_N reach the analog controls within 10 ns at both corners. The analog
 
 ## Operation
 
+### Bias lines
+
+The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at about twice the output mirrors' current density. vcs, an NMOS diode, biases the sink's cascodes, whose drains sit at the 0.7 V pins, and vcn sits a resistor step above it for the core's and the bank's NMOS cascodes. The core's wide PMOS has a cascode line of its own, vcq, from a standard-VT diode. Every PMOS cascode on vpr and vpf, the sink's feed cascode included, is the same 12/0.5 um finger, so every mirror on those gates sits at one drain voltage. Every conducting mirror and cascode keeps at least 53 mV of VDS - VDSAT at the three corners and at five crossings of the specification's ranges (`make oppoints`, schematic). The tightest is the sink's feed cascode at ff, 110 C and 1.62 V with low R and C.
+
 ### Start-up
 
-The loop has a second stable state at zero current, so a start-up branch watches it. A sense device compares a 1/16 copy of the unit PMOS current with a weak chain of long NMOS devices (about 0.1 uA). While the loop is off, injectors pull the core's PMOS gate line and the wide branch's cascode line down until the loop conducts. A supply detect trips between about 1.3 and 1.5 V, and together with the running loop it starts a timer of 6 to 11 us that keeps both filter resistors shorted. The filtered gates then follow their references while these slew, and when the timer runs out the filter settles the last millivolts with its 7 to 10 us time constant. After the timer the detect and the timer's charge path are switched off. The sense stays on, so a supply dip or glitch that stops the loop rearms the injectors and the bypass.
+The loop has a second stable state at zero current, so a start-up branch watches it. A sense device compares a 1/16 copy of the unit PMOS current with a weak chain of long NMOS devices (about 0.1 uA). While the loop is off, injectors pull the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the loop conducts and the supply detect's output is high, a timer of 6 to 11 us keeps both filter resistors shorted. The filtered gates then follow their references while these slew, and when the timer runs out the filter settles the last millivolts with its 7 to 10.5 us time constant. Each filter capacitor returns to the rail of its own mirror (the bank's to VDD, the sink's to VSS), so the filtered gates also follow a ramping supply.
+
+When the timer runs out, the detect and the timer's charge path are switched off and a keeper holds the timer. The sense stays on, so a supply dip or glitch that stops the loop rearms the injectors and the bypass. Every start-up device runs from the core's own supply port VDDS, which the top level ties to VDD. The main bench reads the current of VDDS on its own for the start-up row of "Electrical characteristics".
 
 | Start-up, from the supply crossing 1.62 V on a 1 us ramp | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| IP1 at half its current | 12.6 us | 16.4 us | 11.5 us | model parameters, extracted core and bank |
-| IN1 at half its current, after IP1 | 2.1 us | 2.8 us | 1.1 us | model parameters, extracted core and bank |
-| end of the filter bypass | 18.7 us | 24.0 us | 15.8 us | model parameters, extracted core and bank |
-| IP1 within 1 % of its final value | 15.8 us | | | curves |
-| output error 50 us after the crossing, 1 us and 100 us ramps | | 0.039 % (worst) | | sign-off run, startup bench |
+| IP1 at half its current | 15.8 us | 21.9 us | 13.7 us | model parameters, extracted core and bank |
+| IN1 at half its current, after IP1 | 2.1 us | 2.8 us | 1.2 us | model parameters, extracted core and bank |
+| end of the filter bypass | 21.4 us | 28.5 us | 17.6 us | model parameters, extracted core and bank |
+| output error 50 us after the crossing, 1 us and 100 us ramps | | 0.150 % (worst) | | sign-off run, startup bench |
 
 With its lines loaded by the bank and sink, the core first rises to a VGN of about 0.65 V and conducts fully some 5 us later (tt, a scratch copy of the start-up curve's deck with the core's nets saved). The core and cascode bias alone, without the bank and sink, reach half their current 5.2 us after the crossing (the first version of the model bench, tt).
 
+The supply detect compares a copy of the core current, drawn through two stacked NMOS diodes, with a copy of half that current. Both copies are taken from the core's PMOS gate line, so the detect can only compare while the loop conducts. With the loop off neither branch carries current and nothing holds the output low, so it may rise with the supply. The supply at which the output last rises therefore depends on how far the loop has started at each point of the ramp, so it changes with the ramp time:
+
+| Supply at the detect's last rising edge, ramp from 0 V in | 1 us | 10 us | 30 us | 100 us |
+|---|---|---|---|---|
+| tt, ramp to 1.8 V | 1.80 V | 1.80 V | 1.61 V | 1.25 V |
+| slow_cold, ramp to 1.62 V | 1.62 V | 1.62 V | 1.58 V | 1.36 V |
+| fast_hot, ramp to 1.98 V | 1.64 V | 1.20 V | 1.01 V | 0.83 V |
+
+The levels are the startup bench's supply_detect_v in the supply detect run, on the whole circuit with the core and bank extracted, made again on the present revision with the same levels. On every one of these ramps the outputs were within 0.15 % of their final value 50 us after the supply crossed 1.62 V. On the 1 us and 10 us ramps at tt and slow_cold the output last rises after the ramp has ended, as the loop starts, so the table gives the full supply. At fast_hot the output rises before the loop starts. On the 30 us and 100 us ramps, for example, it rose at 1.01 V and 0.83 V, while the loop began to conduct only at about 1.8 V and 1.2 V (copies of those decks with the core's nets saved). The timer still waits for the loop, because it needs the sense as well and its charge current is also a copy of the core current.
+
 ### Enable, power-down and retrigger
 
-EN low, PD set or KICK set discharges the timer, so every later start gets the whole bypass. EN low and PD turn every branch off, pull the filtered gates to their rails through the bypass switches and take ITEST to high impedance. KICK collapses only the core loop and leaves the start-up armed, so clearing it exercises the same start as power-up. After EN rises, PD is cleared or KICK is released, IP1 reaches half its current within 1.4 to 2.2 us and the bypass lasts 6 to 11 us (model parameters, extracted core and bank).
+EN low, PD set or KICK set discharges the timer, so every later start gets the whole bypass. EN low and PD turn every branch off, pull the filtered gates to their rails through the bypass switches and take ITEST to high impedance. No pull device sits on a filtered gate itself, so nothing leaks into it while the block runs. KICK collapses only the core loop and leaves the start-up armed, so clearing it exercises the same start as power-up. After EN rises, PD is cleared or KICK is released, IP1 reaches half its current within 1.5 to 2.3 us and the bypass lasts 6 to 11 us (model parameters, extracted core and bank).
 
 | Operation | Limit | Worst | Source |
 |---|---|---|---|
-| output error 50 us after EN rises | at most 1 % | 0.012 % (slow_cold) | sign-off run, enable bench |
-| output error 50 us after EN returns from 1 us low | at most 1 % | 0.0016 % (slow_cold) | sign-off run, enable bench |
+| output error 50 us after EN rises | at most 1 % | 0.058 % (slow_cold) | sign-off run, enable bench |
+| output error 50 us after EN returns from 1 us low | at most 1 % | 0.0018 % (slow_cold) | sign-off run, enable bench |
 | supply current with PD set | at most 2 uA | 0.35 uA (fast_hot) | sign-off run, pdkick bench |
-| each output and ITEST with PD set | at most 0.1 uA | 0.0056 uA (fast_hot) | sign-off run, pdkick bench |
+| each output and ITEST with PD set | at most 0.1 uA | 0.0057 uA (fast_hot) | sign-off run, pdkick bench |
 | each output and ITEST while KICK is set | at most 0.1 uA | 0.0056 uA (fast_hot, also at 1.62 V) | sign-off run, pdkick bench |
-| output error 50 us after PD is cleared or KICK released | at most 1 % | 0.013 % (slow_cold) | sign-off run, pdkick bench |
+| output error 50 us after PD is cleared or KICK released | at most 1 % | 0.027 % (slow_cold) | sign-off run, pdkick bench |
 
 ### Test mode
 
-Each side of the block has a replica output device on the shared filtered gate, with a reference and cascode lines of its own. The replica always conducts, into a local dump that sits near the pin voltage, and the selected one is switched to ITEST instead, which the tester holds near 0.7 V. A selection change therefore moves no output gate or cascode line. Note that ITEST reads the replica beside the selected output, not the output device itself, so a fault in one output device or its cascode does not show on ITEST. Mismatch between a replica and its output is part of the tracking figure below.
+Each side of the block has one 1:1 replica of its output device on the shared filtered gate (vpf for the sourced side, vnf for the sunk side). Its cascode has a line of its own, taken from vcp or vcs through an RC filter. The replica always conducts, into a local dump that sits near the pin voltage (a wide NMOS diode for the sourced replica, an NMOS follower for the sunk one), and the selected side's replica is switched to ITEST instead, which the tester holds near 0.7 V. A selection change therefore steps the replica's drain by a few hundred millivolts at most and moves no output gate or cascode line. Mismatch between a replica and its output is part of the tracking figure below.
 
 | Test mode | Limit | Worst | Source |
 |---|---|---|---|
-| ITEST against the selected output | within 2 % | 0.11 % (slow_cold) | sign-off run, testmux bench |
-| ITEST against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 0.80 % (tt) | sign-off run, testtrack bench |
-| change of any functional output when the selection changes | at most 0.2 % | 0.051 % (slow_cold) | sign-off run, testmux bench |
+| ITEST against the selected output | within 2 % | 0.26 % (slow_cold) | sign-off run, testmux bench |
+| ITEST against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 1.03 % (tt) | sign-off run, testtrack bench |
+| change of any functional output when the selection changes | at most 0.2 % | 0.026 % (slow_cold) | sign-off run, testmux bench |
+
+Because there is only one replica a side, SEL 1 to 4 all put the sourced replica on ITEST and repeat one measurement, and SEL 5 and 6 repeat another. A tester therefore screens the core, the cascode bias, the shared gate lines with their filters, and the two replicas. It does not screen each output device or its cascode. For example, with the drains of IP3's output cascode (all four fingers) opened in the extracted bank at slow_cold, IP3 carries no current, while ITEST with SEL = 3 reads the same as on a good die:
+
+| slow_cold, core and bank extracted | IP3 | ITEST with SEL = 3 |
+|---|---|---|
+| good die | 14.082 uA | 14.052 uA |
+| drains of IP3's output cascode open | 0.000 uA | 14.052 uA |
+
+Both rows come from the open cascode run. The open case is a copy of the good die's deck with the four fingers' drains moved from IP3 to an unconnected node in the extracted bank. Both are averages over the last 5 us of the SEL = 3 dwell. The open case needed two added measures for them, because the bench prints no figure once an output is dead. Always-on replicas for every output would catch this case, but the four extra replicas would draw another 80 uA and break the supply-current limit.
 
 ## Electrical characteristics
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| output current | 19.4 to 20.6 uA at tt, 10 to 40 uA at every corner | 19.96 uA | 14.08 uA | 29.66 uA | sign-off run, main bench |
-| spread of the six outputs | at most 0.5 % | 0.020 % | 0.138 % | 0.105 % | sign-off run, main bench |
-| change across 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 0.35 % | 0.41 % | 0.59 % | sign-off run, supply bench |
-| supply current, less the delivered outputs | at most 100 uA at tt | 92.7 uA | 65.4 uA | 137.9 uA | sign-off run, main bench |
+| output current | 19.4 to 20.6 uA at tt, 10 to 40 uA at every corner | 19.96 uA | 14.08 uA | 29.69 uA | sign-off run, main bench |
+| spread of the six outputs | at most 0.5 % | 0.037 % | 0.117 % | 0.125 % | sign-off run, main bench |
+| change across 1.62 to 1.98 V | at most 3 % (stretch 1 %) | 0.44 % | 0.50 % | 0.68 % | sign-off run, supply bench |
+| current per volt of supply ripple, greatest from 1 kHz to 1 MHz | at most 0.4 uA/V | 0.337 uA/V | 0.353 uA/V | 0.378 uA/V | sign-off run, supply bench |
+| charge from a 0.5 V, 1 ns step on another output's pin | at most 1 fC | 0.256 fC | 0.232 fC | 0.302 fC | sign-off run, main bench |
+| supply current, less the delivered outputs | at most 100 uA at tt | 92.8 uA | 65.4 uA | 138.0 uA | sign-off run, main bench |
 | start-up devices, after the start | at most 1 uA | 0.142 uA | 0.111 uA | 0.152 uA | sign-off run, main bench |
 | gm Rs of the unit PMOS, change from tt, worst over -20, 27 and 110 C | within 10 % | -0.53 % | -0.71 % | -1.47 % | sign-off run, gmrs bench |
 | core loop gain | at most -2 dB | -5.28 dB | -5.48 dB | -5.11 dB | sign-off run, stability bench |
-| output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 5.46 nA | 4.62 nA | 6.70 nA | sign-off run, noise bench |
-| sigma of any output pair, 30 samples | at most 1 % | 0.58 % | 0.70 % | | sign-off run, mismatch bench |
+| output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 5.34 nA | 4.47 nA | 6.65 nA | sign-off run, noise bench |
+| sigma of any output pair, 30 samples | at most 1 % | 0.43 % | 0.49 % | 0.40 % | sign-off run, mismatch bench |
 
 The output current follows the constant-gm law, so it moves with mobility and with the sheet resistance of res_high_po from corner to corner. Its spread (14.1 to 29.7 uA) is the untrimmed one, and a resistor trim for absolute current is planned.
 
-Both stretch rows are met: the supply sensitivity reaches 0.59 % against 1 %, and the noise 6.70 nA against 8 nA.
+Both stretch rows are met: the supply sensitivity reaches 0.68 % against 1 %, and the noise 6.65 nA against 8 nA.
+
+The coupling figure is the largest charge, within 100 ns of the edge, that a step of IP1's pin to 0.2 V or IN1's to 1.2 V and back moves into each other output. The worst receiver is IN2, through the sink's shared cascode line. Between sourced outputs the drawn bank leaves 0.23 fF, where one output's drain riser crosses another's line.
+
+## Supply rejection
+
+Each filtered gate's MIM returns to the rail of its own mirror, so the gate follows the supply above the filter's corner, and the outputs' supply rejection is set by what else the gate and the pins see. vpf runs between VDD lines over the bank's own n-well and sees 26 fF to VSS and 6 fF to VPR against about 32 pF in all (extracted giabo_bank). The bank's cascodes drain on their shared middle strips, and each output line runs between VSS lines with 1.7 fF to VDD. Above a few MHz the output cascodes' gate-drain overlap and drain junction in their VDD well set the figure, which is physical.
+
+| Current per volt of supply ripple | 1 kHz to 1 MHz, greatest | 10 MHz | 100 MHz |
+|---|---|---|---|
+| IP1, tt | 0.329 uA/V | 1.89 uA/V | 15.4 uA/V |
+| IP1, slow_cold | 0.346 uA/V | 1.97 uA/V | 16.0 uA/V |
+| IP1, fast_hot | 0.371 uA/V | 1.86 uA/V | 15.0 uA/V |
+| IN1, tt | 0.235 uA/V | 0.32 uA/V | 0.66 uA/V |
+| IN1, slow_cold | 0.233 uA/V | 0.33 uA/V | 0.61 uA/V |
+| IN1, fast_hot | 0.316 uA/V | 0.22 uA/V | 0.50 uA/V |
+
+These come from the supply bench of the sign-off run (an ac run at the corner's supply, after a settled start, with EN on VDD and the pins held at 0.7 V), and the worst of IP1 to IP4 is 0.378 uA/V at fast_hot. Below a few kHz the figure is the core's own supply sensitivity, about 1 %/V. 0.4 uA/V is -34 dB against 20 uA. The curve is drawn by `make plot-ripple` from the same bench:
+
+![Supply rejection](plot_ripple.png)
 
 ## Noise
 
@@ -119,21 +166,21 @@ The noise rows are integrated from 10 kHz to 10 MHz by .noise of the whole circu
 
 | Output | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| IP1 to IP4 | 4.25 nA | 3.60 nA | 5.25 nA |
-| IN1, IN2 | 5.46 nA | 4.62 nA | 6.70 nA |
+| IP1 to IP4 | 4.28 nA | 3.62 nA | 5.29 nA |
+| IN1, IN2 | 5.34 nA | 4.47 nA | 6.65 nA |
 
-At tt the share table of `make noise-shares` (schematic, 4.27 nA on IP1 and 5.47 nA on IN1) gives these main contributors:
+At tt the share table of `make noise-shares` (schematic, 4.30 nA on IP1 and 5.35 nA on IN1, run on the present revision) gives these main contributors:
 
 | Contributor | Share of IP1 | Share of IN1 |
 |---|---|---|
-| output device (bank xo1, sink xo1) | 71.8 % | 34.0 % |
-| sink degeneration resistor of IN1 (xor1) | | 43.6 % |
-| core NMOS pair (xn1, xn2), mostly flicker | 14.5 % | 9.3 % |
-| bank feed NMOS (xnf), mostly flicker | 2.0 % | 1.2 % |
-| core PMOS (xpu, xpw) | 2.7 % | 2.6 % |
-| bank filter resistors, all ten | 4.9 % | |
+| output device (bank xo1, sink xo1) | 71.6 % | 35.5 % |
+| sink degeneration resistor of IN1 (xor1) | | 45.6 % |
+| core NMOS pair (xn1, xn2), mostly flicker | 15.2 % | 9.2 % |
+| bank feed NMOS (xnf), mostly flicker | 2.1 % | 1.2 % |
+| core PMOS (xpu, xpw) | 2.7 % | 1.2 % (xpu) |
+| bank filter resistors, all eight | 4.3 % | |
 
-Note that the kit's res_high_po model has no flicker term: every resistor row of the share table has a 1/f part of exactly zero. The degeneration resistors give 44 % of IN1's noise, so the sunk outputs' figures are optimistic by whatever flicker these resistors have on silicon. For the sourced outputs every res_high_po together gives about 8 % of the noise power (the ten filter strips 4.9 %, the core's degeneration and Rs strips 3.1 %), so their figures are affected much less.
+Note that the kit's res_high_po model has no flicker term: every resistor row of the share table has a 1/f part of exactly zero. The degeneration resistors give 46 % of IN1's noise, so the sunk outputs' figures are optimistic by whatever flicker these resistors have on silicon. For the sourced outputs the eight filter strips give 4.3 % of the noise power and the core's degeneration resistor 1.3 %, so their figures are affected much less.
 
 ngspice's devices are silent in a transient, so no bench shows this noise in the time domain.
 
@@ -150,18 +197,18 @@ The model bench (scripts/model_bench.py) fits every parameter at the corner from
 
 | Model | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| worst output or ITEST error against the transistors | within 3 % | 0.059 % | 0.122 % | 0.160 % | sign-off run, model bench |
+| worst output or ITEST error against the transistors | within 3 % | 0.113 % | 0.268 % | 0.178 % | sign-off run, model bench |
 | core branch current at 1.8 V | | 10.05 uA | 7.12 uA | 14.87 uA | model parameters, extracted core |
 | core current change per volt | | 0.66 % | 0.74 % | 1.01 % | model parameters, extracted core |
 | core current change per kelvin | | 0.21 % | 0.33 % | 0.11 % | model parameters, extracted core |
-| filter time constant, sourced and sunk | | 8.9, 8.6 us | 9.9, 10.3 us | 7.9, 7.1 us | model parameters, extracted bank |
-| noise of IP1 and IN1 | | 4.21, 5.31 nA | 3.57, 4.44 nA | 5.20, 6.62 nA | model, from block .noise runs |
+| filter time constant, sourced and sunk | | 8.3, 8.7 us | 9.4, 10.4 us | 7.3, 7.2 us | model parameters, extracted bank |
+| noise of IP1 and IN1 | | 4.24, 5.31 nA | 3.59, 4.44 nA | 5.25, 6.61 nA | model, from block .noise runs |
 
 The model's noise is an estimate from .noise runs of the blocks. It leaves out the noise of the cascode lines vcn, vcp and vcs and reads 1 to 4 % below the noise bench on the whole extracted circuit. Below 1.62 V the model holds every output at zero, while the circuit conducts from about 0.9 V on a slow ramp. The model's mirror ratios do not move with temperature.
 
 ## Layout
 
-giabo_core (40641 um2) and giabo_bank (41896 um2) are drawn by layout/giabo_layout.py and pass DRC and LVS in their block sign-off runs. The bank's outputs, replica and reference diode are unit fingers in one row about a common centroid with end dummies, and the filter and Rs strips are evenly spaced with a dummy strip at each side. The core's NMOS pair is ABBA with end dummies, and the wide PMOS sits in its own n-well between the two halves of the unit PMOS. The block sign-off row of giabo_bank holds each output and the replica within 0.103 % of twice the feed current (fast_hot, extracted).
+giabo_core (40641 um2) and giabo_bank (44692 um2) are drawn by layout/giabo_layout.py and pass DRC and LVS in their block sign-off runs. The bank's outputs, replica and reference diode are unit fingers in one row about a common centroid with end dummies, and the filter and Rs strips are evenly spaced with a dummy strip at each side. The core's NMOS pair is ABBA with end dummies, and the wide PMOS sits in its own n-well between the two halves of the unit PMOS. The bank's buses run under the cascode row in this order: VDD, vcpr, VSS, VCP, then each output between VSS lines, then VPR, and vpf between VDD lines, and its n-well runs under the vpf lines and the filter MIM's upper rows. The block sign-off row of giabo_bank holds each output and the replica within 0.207 % of twice the feed current (fast_hot, extracted).
 
 ![giabo_core](layout_giabo_core.png)
 
@@ -169,7 +216,7 @@ giabo_core (40641 um2) and giabo_bank (41896 um2) are drawn by layout/giabo_layo
 
 ## Curves
 
-The curves are drawn by scripts/plots.py from the runs of `make plots`, which simulates the whole circuit with the core and bank extracted, as the sign-off run does. Each supply and temperature point is a start from zero supply, and the supply and temperature curves show the least and the greatest of the six outputs. At tt each output moves by about 0.35 % from 1.62 to 1.98 V, and at 1.8 V the current rises from 17.4 uA at -20 C to 22.6 uA at 110 C. The noise density of IP1 is 18.5 pA/sqrt(Hz) at 10 kHz, where the core's NMOS flicker dominates, and 1.2 pA/sqrt(Hz) at 1 MHz.
+The curves are drawn by scripts/plots.py from the runs of `make plots`, which simulates the whole circuit with the core and bank extracted, as the sign-off run does. The four curves below were drawn before the bank's repair (shielded buses, short cascodes, a larger filter MIM) and were not drawn again, so their figures are those of the earlier bank; the supply-rejection curve above is of the present one. Each supply and temperature point is a start from zero supply, and the supply and temperature curves show the least and the greatest of the six outputs. At tt each output moves by about 0.35 % from 1.62 to 1.98 V, and at 1.8 V the current rises from 17.4 uA at -20 C to 22.6 uA at 110 C. The noise density of IP1 is 18.5 pA/sqrt(Hz) at 10 kHz, where the core's NMOS flicker dominates, and 1.2 pA/sqrt(Hz) at 1 MHz.
 
 ![Output current against supply](plot_supply.png)
 
@@ -181,8 +228,10 @@ The curves are drawn by scripts/plots.py from the runs of `make plots`, which si
 
 ## Known limits
 
-- ITEST reads the replica beside the selected output on the shared filtered gate, not the output device itself.
+- ITEST reads one replica for IP1 to IP4 and one for IN1 and IN2, so it screens the core, the shared gate lines and the replicas but not each output device. An open output cascode passes the test pin (see "Test mode").
+- The supply detect's level depends on the ramp time and is only meaningful once the loop conducts (see "Start-up").
 - The output current is untrimmed and spans 14.1 to 29.7 uA over the corners.
+- The sourced outputs keep 6 % of margin on supply rejection (0.378 uA/V at fast_hot against 0.4 uA/V). A larger filter MIM would give more, but it lengthened the start-up error at slow_cold, and deeper mirrors would take the sink feed's headroom at ff, 110 C and 1.62 V (Design notes, "Supply rejection of the sourced outputs lost in extraction").
 - res_high_po has no flicker term in the kit's model, so the sunk outputs' noise is optimistic (see "Noise").
 - The model holds the outputs at zero below 1.62 V and leaves the cascode lines' noise out.
 - The logic's slack was taken with the flow's typical extraction at both Liberty corners.
