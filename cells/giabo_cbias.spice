@@ -8,6 +8,7 @@ xr1 s1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
 
 * vcp, an LVT diode at about one and a half times the output mirrors' current density
 * Its gate drive is a cascode's plus a mirror's saturation voltage, and follows both over corners.
+* At 8.2 um it holds the PMOS mirrors' drains where the sink's feed cascode keeps 50 mV at ff, 110 C, 1.62 V.
 xpd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.2 l=11 nf=1 ad=2.38 as=2.38 pd=17.0 ps=17.0
 
 * vcn for the core and bank cascodes, and vcs below it for the sink's, whose drains sit at the 0.7 V pins

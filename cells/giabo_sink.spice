@@ -3,6 +3,7 @@
 .subckt giabo_sink VDD VSS VPR VCN VCP FAST FAST_B OFF KICK IN1 IN2 RN
 
 * feed, two bank units at 10 uA, cascoded against supply
+* Its cascode is the bank's 12/0.5 um finger, so the feed mirror sits at the bank reference's drain voltage.
 xpf pf VPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=11 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
 xpfc vnr VCP pf VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 

@@ -102,6 +102,9 @@ IP1's current per volt of supply ripple read 0.294 uA/V at 1 MHz from the schema
 
 4. The whole sign-off run with 28/0.5 um then missed our own spread row: 0.519 % at fast_hot and 0.514 % at fast_hot and 1.62 V. The sink's feed mirror still had its 36/1 um cascode, so it sat 80 mV lower in drain voltage than the bank's reference, and IN1 and IN2 read 0.4 % low. Cascodes of 3.5/0.5 um a finger, sized for the gate drive of the sink's 36/1 um one, brought the spread back to 0.17 %, but the supply bench then read 0.404 uA/V at fast_hot. Most of the gain of step 3 had come from the mirrors' extra drain voltage, not from the smaller cascodes.
 5. Every PMOS cascode on vpr and vpf, the sink's feed cascode included, is now the same 12/0.5 um finger, and vcp's diode was widened from 6.3/11 to 8.2/11 um so that the mirrors keep their old drain voltage. The sink's feed path at ff, 110 C and 1.62 V leaves no room to give them more. The spread fell to 0.12 % and every cascode kept at least 53 mV, but the supply bench read 0.396 uA/V at fast_hot, too close to the limit. The low-frequency part rose too (0.19 to 0.23 uA/V at tt), since a short cascode's drain-induced threshold shift moves the mirror's drain with the supply.
-6. The filter's MIM grew from 9 units to 16, with its resistor cut from ten strips to eight to keep the time constant near 9 us. A scratch copy of the fast_hot run with nine units added read 0.340 uA/V on IP1 against 0.389 uA/V, because a parasitic on vpf now moves the gate by a smaller share of the supply ripple. But the reference diode then had 38 pF to slew through the bypass, and at slow_cold with a 1 us ramp the sink's filtered gate still trailed by 11.5 mV when the bypass ended, which left IN1 0.65 % off at the read (startup bench, schematic) against 0.14 % with 9 units. The MIM is now 12 units in a 4 by 3 array with eight strips (about 7.5 us at tt). The worst of IP1 to IP4 read 0.385 uA/V at fast_hot, while the start-up error at slow_cold stayed at 0.15 % (extracted). With the bank's n-well also under the MIM's upper two rows, which took vpf's capacitance to VSS from 28.4 to 25.8 fF, the sign-off run read 0.378 uA/V.
+6. The filter's MIM grew from 9 units to 16, with its resistor cut from ten strips to eight to keep the time constant near 9 us. A scratch copy of the fast_hot run with nine units added read 0.340 uA/V on IP1 against 0.389 uA/V, because a parasitic on vpf now moves the gate by a smaller share of the supply ripple. But the reference diode then had 38 pF to slew through the bypass, and at slow_cold with a 1 us ramp the sink's filtered gate still trailed by 11.5 mV when the bypass ended, which left IN1 0.65 % off at the read (startup bench, schematic) against 0.14 % with 9 units. The supply bench at slow_cold gave no figure either, since IN1 was still 0.2 % from its final value in the window that the ac run's operating point is checked against. The MIM is now 12 units in a 4 by 3 array with eight strips (about 7.5 us at tt). The worst of IP1 to IP4 read 0.385 uA/V at fast_hot, while the start-up error at slow_cold stayed at 0.15 % (extracted). With the bank's n-well also under the MIM's upper two rows, which took vpf's capacitance to VSS from 28.4 to 25.8 fF, the sign-off run read 0.378 uA/V.
 
 Scratch copies of the tt run, with chosen capacitors of the extracted netlist removed, showed where the rest comes from. Without vpf's capacitance to VSS the 30 to 300 kHz shelf falls from 0.25 to 0.16 uA/V, and most of what remains on vpf sits at the mirror gates' poly and the MIM's edges, which the layout cannot move. Above a few MHz the cascodes' own gate-drain and drain junction set the figure, as in the schematic.
+
+## The first supply-rejection deck read no settled value
+Its operating-point check compared each output with `{$liveplot}.settled$&k` inside an `if` condition, and ngspice's `if` does not resolve a vector of another plot there, so every run printed "not available" and no figure. The ratio is now computed with `let` first and the `if` tests that vector, as the noise bench does.
