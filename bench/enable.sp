@@ -12,7 +12,13 @@ vtck tck_d 0 0
 vtdi tdi_d 0 0
 vtld tld_d 0 0
 
+.param trim_from=0
+.param trim_to=0
+.param trim_at=1
 .include harness.sp
+
+* Devices are re-evaluated only when their voltages move, which spares the idle logic.
+.options bypass=1
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6)

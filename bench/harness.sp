@@ -1,5 +1,5 @@
 * giabo bench harness: the block, its input pins and the next stages on its outputs
-* The deck drives vdd, en_d, trst_d, tck_d, tdi_d and tld_d.
+* The deck drives vdd, en_d, trst_d, tck_d, tdi_d and tld_d, and sets trim_from, trim_to and trim_at.
 
 * inputs through 1 kOhm
 ren en_d en 1k
@@ -8,9 +8,27 @@ rtck tck_d tck 1k
 rtdi tdi_d tdi 1k
 rtld tld_d tld 1k
 
+* TRIM_IN through 1 kOhm, as fuses drive it: trim_from until trim_at, then trim_to
+* The deck defines trim_from, trim_to and trim_at before including this file.
+.func trim_bit(code, k) {floor((code + 128) / pow(2, k)) - 2 * floor((code + 128) / pow(2, k + 1))}
+vtrim0 trim_d0 0 pwl(0 {vdd * trim_bit(trim_from, 0)} {trim_at} {vdd * trim_bit(trim_from, 0)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 0)})
+vtrim1 trim_d1 0 pwl(0 {vdd * trim_bit(trim_from, 1)} {trim_at} {vdd * trim_bit(trim_from, 1)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 1)})
+vtrim2 trim_d2 0 pwl(0 {vdd * trim_bit(trim_from, 2)} {trim_at} {vdd * trim_bit(trim_from, 2)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 2)})
+vtrim3 trim_d3 0 pwl(0 {vdd * trim_bit(trim_from, 3)} {trim_at} {vdd * trim_bit(trim_from, 3)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 3)})
+vtrim4 trim_d4 0 pwl(0 {vdd * trim_bit(trim_from, 4)} {trim_at} {vdd * trim_bit(trim_from, 4)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 4)})
+vtrim5 trim_d5 0 pwl(0 {vdd * trim_bit(trim_from, 5)} {trim_at} {vdd * trim_bit(trim_from, 5)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 5)})
+vtrim6 trim_d6 0 pwl(0 {vdd * trim_bit(trim_from, 6)} {trim_at} {vdd * trim_bit(trim_from, 6)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 6)})
+rtrim0 trim_d0 trim0 1k
+rtrim1 trim_d1 trim1 1k
+rtrim2 trim_d2 trim2 1k
+rtrim3 trim_d3 trim3 1k
+rtrim4 trim_d4 trim4 1k
+rtrim5 trim_d5 trim5 1k
+rtrim6 trim_d6 trim6 1k
+
 * start-up devices fed through vstart, so that their current is read on its own
 vstart vdd vdds 0
-xdut vdd vdds vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest vgn vgni giabo_open
+xdut vdd vdds vss en tck tdi tld trst trim0 trim1 trim2 trim3 trim4 trim5 trim6 tdo ip1 ip2 ip3 ip4 in1 in2 itest vgn vgni giabo_open
 
 * Tian probe at the core's break, where the top level joins VGN and VGNI
 * It carries no drive unless the stability bench sets an ac magnitude, so elsewhere it is the join.

@@ -17,8 +17,28 @@ rtck tck_d tck 1k
 rtdi tdi_d tdi 1k
 rtld tld_d tld 1k
 
+* TRIM_IN through 1 kOhm, as fuses drive it: trim_from until trim_at, then trim_to
+.param trim_from=0
+.param trim_to=0
+.param trim_at=1
+.func trim_bit(code, k) {floor((code + 128) / pow(2, k)) - 2 * floor((code + 128) / pow(2, k + 1))}
+vtrim0 trim_d0 0 pwl(0 {vdd * trim_bit(trim_from, 0)} {trim_at} {vdd * trim_bit(trim_from, 0)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 0)})
+vtrim1 trim_d1 0 pwl(0 {vdd * trim_bit(trim_from, 1)} {trim_at} {vdd * trim_bit(trim_from, 1)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 1)})
+vtrim2 trim_d2 0 pwl(0 {vdd * trim_bit(trim_from, 2)} {trim_at} {vdd * trim_bit(trim_from, 2)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 2)})
+vtrim3 trim_d3 0 pwl(0 {vdd * trim_bit(trim_from, 3)} {trim_at} {vdd * trim_bit(trim_from, 3)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 3)})
+vtrim4 trim_d4 0 pwl(0 {vdd * trim_bit(trim_from, 4)} {trim_at} {vdd * trim_bit(trim_from, 4)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 4)})
+vtrim5 trim_d5 0 pwl(0 {vdd * trim_bit(trim_from, 5)} {trim_at} {vdd * trim_bit(trim_from, 5)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 5)})
+vtrim6 trim_d6 0 pwl(0 {vdd * trim_bit(trim_from, 6)} {trim_at} {vdd * trim_bit(trim_from, 6)} {trim_at + 1e-9} {vdd * trim_bit(trim_to, 6)})
+rtrim0 trim_d0 trim0 1k
+rtrim1 trim_d1 trim1 1k
+rtrim2 trim_d2 trim2 1k
+rtrim3 trim_d3 trim3 1k
+rtrim4 trim_d4 trim4 1k
+rtrim5 trim_d5 trim5 1k
+rtrim6 trim_d6 trim6 1k
+
 * the product top, as an integrator places it
-xdut vdd vss en tck tdi tld trst tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
+xdut vdd vss en tck tdi tld trst trim0 trim1 trim2 trim3 trim4 trim5 trim6 tdo ip1 ip2 ip3 ip4 in1 in2 itest giabo
 
 * next stages held at 0.7 V through 1 kOhm, 1 pF at each pin
 * After the settled window IP1's next stage steps to 0.2 V and back, then IN1's to 1.2 V and back.
@@ -49,7 +69,7 @@ ctdo tdo 0 5f
 * The product top ties that supply to VDD inside, so its own start-up current cannot be told apart.
 vvddo vddo 0 pwl(0 0 1u {vdd})
 vstart vddo vdds 0
-xopen vddo vdds vss en tck tdi tld trst tdoo op1 op2 op3 op4 on1 on2 otest og og giabo_open
+xopen vddo vdds vss en tck tdi tld trst trim0 trim1 trim2 trim3 trim4 trim5 trim6 tdoo op1 op2 op3 op4 on1 on2 otest og og giabo_open
 vlop lop 0 0.7
 vlon lon 0 0.7
 ro1 op1 lop 1k

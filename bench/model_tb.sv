@@ -7,15 +7,16 @@
 
 module model_tb;
 
-    real  vdd = 0.0;
-    real  temp = `MODEL_TEMP;
-    logic EN = 1'b1;
-    logic TCK = 1'b0;
-    logic TDI = 1'b0;
-    logic TLD = 1'b0;
-    logic TRST_N = 1'b0;
-    logic TDO;
-    real  ip1, ip2, ip3, ip4, in1, in2, itest;
+    real        vdd = 0.0;
+    real        temp = `MODEL_TEMP;
+    logic       EN = 1'b1;
+    logic       TCK = 1'b0;
+    logic       TDI = 1'b0;
+    logic       TLD = 1'b0;
+    logic       TRST_N = 1'bx;
+    logic [6:0] TRIM_IN = '0;
+    logic       TDO;
+    real        ip1, ip2, ip3, ip4, in1, in2, itest;
 
     giabo_model #(`MODEL_PARAMETERS) dut (.*);
 
@@ -26,11 +27,16 @@ module model_tb;
         end
     end
 
-    initial #5000 TRST_N = 1'b1;
+    // TRST_N starts undriven and goes low at 1 ns. A low held from time zero gives the RTL flops no
+    // negedge, so they would stay unknown after the release, while the transistors clear.
+    initial begin
+        #1 TRST_N = 1'b0;
+        #4999 TRST_N = 1'b1;
+    end
 
-    // one word, bit 4 first: a bit a microsecond with TCK rising in its middle, then the load edge
-    task automatic send(input logic [4:0] word);
-        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+    // one word, bit 12 first: a bit a microsecond with TCK rising in its middle, then the load edge
+    task automatic send(input logic [12:0] word);
+        for (int bit_index = 12; bit_index >= 0; bit_index--) begin
             TDI = word[bit_index];
             #500 TCK = 1'b1;
             #500 TCK = 1'b0;
@@ -68,7 +74,9 @@ module model_tb;
             end
             #(at_us * 1e3 - $realtime);
             if (kind == "word")
-                send(value[4:0]);
+                send(value[12:0]);
+            else if (kind == "trim")
+                TRIM_IN = value[6:0];
             else if (kind == "en")
                 EN = value[0];
             else if (kind == "read")

@@ -29,7 +29,13 @@ vtdi tdi_d 0 pwl(0 0 61u 0 61.001u {vdd} 62u {vdd} 62.001u 0 180u 0 180.001u {vd
 vtld tld_d 0 pwl(0 0 65u 0 65.001u {vdd} 66u {vdd} 66.001u 0 115u 0 115.001u {vdd} 116u {vdd} 116.001u 0
 + 185u 0 185.001u {vdd} 186u {vdd} 186.001u 0 215u 0 215.001u {vdd} 216u {vdd} 216.001u 0)
 
+.param trim_from=0
+.param trim_to=0
+.param trim_at=1
 .include harness.sp
+
+* Devices are re-evaluated only when their voltages move, which spares the idle logic.
+.options bypass=1
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vvdd)

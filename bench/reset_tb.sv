@@ -17,16 +17,18 @@ module reset_tb;
     logic TLD = 1'bx;
     logic TRST_N = 1'b0;
 
-    // One model with EN low and one with EN high
+    // One model with EN low and an unfused TRIM_IN, one with EN high and TRIM_IN at code -42
     genvar level;
     generate
         for (level = 0; level < 2; level++) begin : en
-            logic TDO;
-            real  ip1, ip2, ip3, ip4, in1, in2, itest;
+            logic       TDO;
+            logic [6:0] TRIM_IN = level == 1 ? 7'(-42) : 7'd0;
+            real        ip1, ip2, ip3, ip4, in1, in2, itest;
 
             giabo_model model (
                 .vdd(vdd), .temp(temp), .EN(level == 1), .TCK(TCK), .TDI(TDI), .TLD(TLD), .TRST_N(TRST_N),
-                .TDO(TDO), .ip1(ip1), .ip2(ip2), .ip3(ip3), .ip4(ip4), .in1(in1), .in2(in2), .itest(itest)
+                .TRIM_IN(TRIM_IN), .TDO(TDO),
+                .ip1(ip1), .ip2(ip2), .ip3(ip3), .ip4(ip4), .in1(in1), .in2(in2), .itest(itest)
             );
         end
     endgenerate
@@ -49,21 +51,28 @@ module reset_tb;
         end
     endtask
 
-    task automatic look_bits(input string point, input string prefix, input logic [10:0] controls);
+    // {TDO, off, off_b, kick, kick_b, tsel[5:0], tr_b[9:0], tc_b[7:0]}
+    task automatic look_bits(input string point, input string prefix, input logic [28:0] controls);
         string names[0:4] = '{"TDO", "off", "off_b", "kick", "kick_b"};
         for (int bit_index = 0; bit_index < 5; bit_index++)
-            look(point, {prefix, names[bit_index]}, controls[10 - bit_index]);
+            look(point, {prefix, names[bit_index]}, controls[28 - bit_index]);
         for (int bit_index = 0; bit_index < 6; bit_index++)
-            look(point, $sformatf("%stsel[%0d]", prefix, bit_index), controls[bit_index]);
+            look(point, $sformatf("%stsel[%0d]", prefix, bit_index), controls[18 + bit_index]);
+        for (int bit_index = 0; bit_index < 10; bit_index++)
+            look(point, $sformatf("%str_b[%0d]", prefix, bit_index), controls[8 + bit_index]);
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            look(point, $sformatf("%stc_b[%0d]", prefix, bit_index), controls[bit_index]);
     endtask
 
     task automatic survey(input string point);
         look_bits(point, "EN low, giabo_ctrl ",
                   {en[0].model.control.TDO, en[0].model.control.off, en[0].model.control.off_b,
-                   en[0].model.control.kick, en[0].model.control.kick_b, en[0].model.control.tsel});
+                   en[0].model.control.kick, en[0].model.control.kick_b, en[0].model.control.tsel,
+                   en[0].model.control.tr_b, en[0].model.control.tc_b});
         look_bits(point, "EN high, giabo_ctrl ",
                   {en[1].model.control.TDO, en[1].model.control.off, en[1].model.control.off_b,
-                   en[1].model.control.kick, en[1].model.control.kick_b, en[1].model.control.tsel});
+                   en[1].model.control.kick, en[1].model.control.kick_b, en[1].model.control.tsel,
+                   en[1].model.control.tr_b, en[1].model.control.tc_b});
 
         look(point, "EN low, model TDO", en[0].TDO);
         look_real(point, "EN low, model ip1", en[0].ip1);
@@ -122,7 +131,7 @@ module reset_tb;
 
         // Released and clocked with unknown data, so every flop goes unknown, then asserted again
         TRST_N = 1'b1;
-        clock_unknown(6);
+        clock_unknown(14);
         TLD = 1'b1;
         clock_unknown(1);
         TLD = 1'bx;

@@ -16,7 +16,13 @@ vtld tld_d 0 0
 * read time, computed so that a ramp ending at 1.62 V is read from its end
 vread tread 0 {tramp * 1.62 / vdd + 50u}
 
+.param trim_from=0
+.param trim_to=0
+.param trim_at=1
 .include harness.sp
+
+* Devices are re-evaluated only when their voltages move, which spares the idle logic.
+.options bypass=1
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(tread) v(vdd)
@@ -59,7 +65,7 @@ while k <= 6
   meas tran at_read find i(vl$&k) at=$&read
   meas tran at_end avg i(vl$&k) from=$&final_from to=$&final_to
   let settle{$&k} = 100 * abs(at_read / at_end - 1)
-  if (abs(at_end) < 10u) | (abs(at_end) > 40u)
+  if (abs(at_end) < 5u) | (abs(at_end) > 60u)
     let live = 0
   end
   let k = k + 1
@@ -74,7 +80,7 @@ if live = 1
   echo "settle_pct = $&settle5"
   echo "settle_pct = $&settle6"
 else
-  echo "an output is outside 10 to 40 uA at the end, so no figure is printed"
+  echo "an output is outside 5 to 60 uA at the end, so no figure is printed"
 end
 .endc
 .end

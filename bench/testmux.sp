@@ -35,7 +35,13 @@ vtdi tdi_d 0 pwl(0 0
 + 368u 0 368.001u {vdd} 369u {vdd} 369.001u 0
 + 432u 0 432.001u {vdd} 434u {vdd} 434.001u 0)
 
+.param trim_from=0
+.param trim_to=0
+.param trim_at=1
 .include harness.sp
+
+* Devices are re-evaluated only when their voltages move, which spares the idle logic.
+.options bypass=1
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)

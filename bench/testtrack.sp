@@ -32,7 +32,13 @@ vtld tld_d 0 pwl(0 0 45u 0 45.001u {vdd} 46u {vdd} 46.001u 0
 vtdi tdi_d 0 pwl(0 0 44u 0 44.001u {vdd} 45u {vdd} 45.001u 0
 + 102u 0 102.001u {vdd} 103u {vdd} 103.001u 0 104u 0 104.001u {vdd} 105u {vdd} 105.001u 0)
 
+.param trim_from=0
+.param trim_to=0
+.param trim_at=1
 .include harness.sp
+
+* Devices are re-evaluated only when their voltages move, which spares the idle logic.
+.options bypass=1
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)

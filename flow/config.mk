@@ -11,9 +11,15 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(GIABO_ROOT)/flow/constraint.sdc
 
 # Floorplan
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5.52 5.44 74.52 73.44
 export PLACE_DENSITY = 0.35
+
+# Every driver must carry routed parasitics at sign-off, so we leave no output pin unconnected.
+# The half adders that the adder mapping brings in for the trim code use only their carry, and
+# a dummy load from the clock tree drives nothing, so both are turned off.
+export ADDER_MAP_FILE =
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # Corners
 # Of the kit's ss 1.60 V and ff 1.95 V views, the -40 C ones left the least setup

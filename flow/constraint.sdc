@@ -18,13 +18,14 @@ set_output_delay -max [expr {0.4 * $period}] -clock tck [get_ports TDO]
 set_output_delay -min 0.0 -clock tck [get_ports TDO]
 
 # Asynchronous ports
-set asynchronous_in [get_ports {EN TRST_N}]
-set analog_controls [get_ports {off off_b kick kick_b tsel*}]
+set asynchronous_in [get_ports {EN TRST_N TRIM_IN*}]
+set analog_controls [get_ports {off off_b kick kick_b tsel* tr_b* tc_b*}]
 set_input_delay 0.0 -clock tck $asynchronous_in
 set_output_delay 0.0 -clock tck $analog_controls
 
-# EN and TRST_N change only while TCK is stopped, and the analog blocks settle in
-# microseconds. We bound these paths by half a period and drop their hold checks.
+# EN, TRST_N and TRIM_IN change only while TCK is stopped, and the analog blocks
+# settle in microseconds. We bound these paths by half a period and drop their
+# hold checks.
 set_max_delay [expr {0.5 * $period}] -from $asynchronous_in
 set_max_delay [expr {0.5 * $period}] -to $analog_controls
 set_false_path -hold -from $asynchronous_in

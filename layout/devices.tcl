@@ -44,15 +44,28 @@ device core_pu $plvt {w 8 l 2 nf 2 viagt 100}
 device core_pw $plvt {w 8 l 2 nf 16 viagt 100}
 device core_pwc $plvt {w 6 l 1 nf 2 viagt 100}
 device core_n4l1 $nfet {w 4 l 1 nf 2 viagt 100}
-device core_rs sky130_fd_pr__res_high_po_1p41 {l 9.82 nx 6 n_guard 1 viagt 100}
 device core_rd sky130_fd_pr__res_high_po_0p69 {l 30 nx 4 viagt 100}
 device core_mim sky130_fd_pr__cap_mim_m3_1 {w 26.9 l 26.9}
 
+# giabo_core tap switch, one device of a pair, no ring, so that a pair shares a strip
+device core_switch sky130_fd_pr__pfet_01v8_hvt {w 4 l 0.15 nf 4 guard 0}
+
+# Rs strips, a cell for each length that cells/giabo_core.spice gives them
+set netlist [open cells/giabo_core.spice]
+set lengths {}
+foreach {line l} [regexp -all -inline -line {res_high_po w=5.73 l=([0-9.]+)\s*$} [read $netlist]] {
+    if {[lsearch -exact $lengths $l] < 0} {
+        lappend lengths $l
+        device core_rs[string map {. p} $l] sky130_fd_pr__res_high_po_5p73 [list l $l guard 0]
+    }
+}
+close $netlist
+
 # giabo_core single-finger devices, named by width and length
 foreach {kind prefix sizes} [list \
-    $nfet core_n {4 2  1 0.5  0.5 20  0.5 2  0.5 0.5  0.42 1  1.5 1  0.84 1} \
+    $nfet core_n {4 2  1 0.5  0.5 20  0.5 2  0.5 0.5  0.42 1  0.42 5  0.84 1} \
     $pfet core_p {1 0.5  0.84 1  0.42 1  0.42 2  1.26 1  1.68 1} \
-    $plvt core_pl {2 2  1 2  1.5 2}] {
+    $plvt core_pl {2 2  16 2  0.42 8  1.5 2}] {
     foreach {w l} $sizes {
         set name $prefix[string map {. p} ${w}l$l]
         device $name $kind [list w $w l $l nf 1 viagt 100]

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -25,6 +26,8 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "diff": (65, 20),
+    "rpm": (86, 20),
+    "npc": (95, 20),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -557,6 +560,7 @@ CORE_READ = ["ns", "sd"]
 
 CORE_PORTS = ["VDD", "VDDS", "VSS", "VGN", "VGNI", "VGP", "VCN", "VCQ",
               "OFF", "OFF_B", "KICK", "KICK_B", "FAST", "FAST_B"]
+CORE_PORTS += [f"TR_B{row}" for row in range(10)] + [f"TC_B{column}" for column in range(8)]
 
 # start-up devices, one placement row between dashes: name, device cell, drain, gate, source, body
 CORE_STARTUP = """
@@ -595,34 +599,45 @@ xi5 core_n0p5l2 VCQ sense_b i5 VSS
 xi6 core_n0p5l0p5 i5 FAST i6 VSS
 xi7 core_n0p5l0p5 i6 OFF_B i7 VSS
 xi8 core_n0p5l0p5 i7 KICK_B VSS VSS
+xln core_n0p42l1 ln ln VSS VSS
+xlm1 core_n0p42l1 sense ln VSS VSS
+xlm2 core_n0p42l1 sense ln VSS VSS
+xlm3 core_n0p42l1 sense ln VSS VSS
+xlm4 core_n0p42l1 sense ln VSS VSS
 xcv1n core_n0p42l1 sense_b sense VSS VSS
 xcv2n core_n0p42l1 cond sense_b VSS VSS
-xd1 core_n1p5l1 da da db VSS
-xd2 core_n1p5l1 db db VSS VSS
-xd3 core_n1p5l1 dc db VSS VSS
+xd1 core_n0p42l5 da da db VSS
+xd2 core_n0p42l5 db db VSS VSS
+xd3 core_n0p42l5 dc db VSS VSS
 xdo core_n0p42l1 dc OFF VSS VSS
-xdd core_n0p42l1 dc FAST_B VSS VSS
 xsdn core_n0p42l1 sd dc VSS VSS
 xtb1 core_n0p84l1 tr OFF_B ta VSS
 xtb2 core_n0p84l1 ta KICK_B tb VSS
-xtb3 core_n0p84l1 tb cond VSS VSS
+xtb3 core_n0p84l1 tb cond tc VSS
+xtb4 core_n0p84l1 tc sd VSS VSS
 xgb1 core_n0p84l1 go_b sd ga VSS
 xgb2 core_n0p84l1 ga cond VSS VSS
 xtrs core_n1l0p5 vt tr VSS VSS
 xfv1n core_n0p42l1 vtb vt VSS VSS
 xfv2n core_n0p42l1 FAST_B vtb VSS VSS
 xfv3n core_n0p84l1 FAST FAST_B VSS VSS
+---
 xss core_pl2l2 sense VGP VDDS VDDS
+xlr core_pl16l2 ln VDDS VDDS VDDS
 xcv1p core_p0p42l1 sense_b sense VDDS VDDS
 xcv2p core_p0p84l1 cond sense_b VDDS VDDS
-xde1 core_p0p84l1 de1 FAST_B VDDS VDDS
-xdr core_pl2l2 da VGP de1 VDDS
-xde2 core_p0p84l1 de2 FAST_B VDDS VDDS
-xdh core_pl1l2 dc VGP de2 VDDS
+xdr1 core_pl0p42l8 da VGP VDDS VDDS
+xdr2 core_pl0p42l8 da VGP VDDS VDDS
+xdh core_pl0p42l8 dc VGP VDDS VDDS
+xdl1 core_pl0p42l8 dc VDDS VDDS VDDS
+xdl2 core_pl0p42l8 dc VDDS VDDS VDDS
+xdl3 core_pl0p42l8 dc VDDS VDDS VDDS
+xdl4 core_pl0p42l8 dc VDDS VDDS VDDS
 xsdp core_p0p42l1 sd dc VDDS VDDS
 xta1 core_p0p42l1 tr OFF_B VDDS VDDS
 xta2 core_p0p42l1 tr KICK_B VDDS VDDS
 xta3 core_p0p42l1 tr cond VDDS VDDS
+xta4 core_p0p42l1 tr sd VDDS VDDS
 xga1 core_p0p42l1 go_b sd VDDS VDDS
 xga2 core_p0p42l1 go_b cond VDDS VDDS
 xtg core_p0p84l1 tg go_b VDDS VDDS
@@ -760,7 +775,7 @@ class Channel:
         self.tracks = {net: self.base + index * TRACK_PITCH for index, net in enumerate(nets)}
         self.top = self.base + len(nets) * TRACK_PITCH + 2.0
 
-    def draw(self, spines):
+    def draw(self, spines, reach):
         sheet = self.row.sheet
         extent = {}
         for net, x, y, metal in self.row.columns:
@@ -778,6 +793,9 @@ class Channel:
             if net in spines:
                 high = max(high, spines[net])
                 via_m3m4(sheet, spines[net], self.tracks[net])
+            if net in reach:
+                low = min(low, reach[net])
+                via_m3m4(sheet, reach[net], self.tracks[net])
             high = max(high, low + 1.0)
             y = self.tracks[net]
             sheet.box("met3", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
@@ -785,8 +803,9 @@ class Channel:
                 sheet.label("met3", (low + high) / 2, y, net)
 
 
-def route_rows(sheet, rows):
-    """Channels for every row; nets found in more than one join on met4 spines at the right."""
+def route_rows(sheet, rows, reach):
+    """Channels for every row; nets found in more than one join on met4 spines at the right.
+    A net in reach also runs out of its lowest channel to a met4 line at that x, on the left."""
     channels = [Channel(row) for row in rows]
     count = {}
     for channel in channels:
@@ -795,18 +814,287 @@ def route_rows(sheet, rows):
     right = max(row.x for row in rows) + 2.0
     shared = sorted(net for net in count if count[net] > 1)
     spines = {net: right + index * SPINE_PITCH for index, net in enumerate(shared)}
+    ends = {}
     for channel in channels:
-        channel.draw(spines)
+        out = {net: x for net, x in reach.items() if net in channel.tracks and net not in ends}
+        ends.update((net, channel.tracks[net]) for net in out)
+        channel.draw(spines, out)
     for net, x in spines.items():
         ys = [channel.tracks[net] for channel in channels if net in channel.tracks]
         sheet.box("met4", x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, max(ys) + 0.3)
+    return ends
+
+
+# Rs and its tap switches
+
+STRIP_PITCH = 6.21
+SLOTS = range(-1, 17)
+TAP_ROWS = 10
+TAP_COLUMNS = 8
+PAIR_OFFSET = 2.4
+SWITCH_ROW = 4
+PORT_PITCH = 1.2
+UPPER, LOWER = 0, 1
+TRIM_ORIGIN = (-109.3, 0.0)
+
+
+def rs_strips():
+    """Strip cells of Rs by the netlist's lengths: the fixed part's, and each segment's."""
+    fixed, segments = None, {}
+    with open(os.path.join("cells", "giabo_core.spice")) as netlist:
+        for line in netlist:
+            match = re.match(r"xr(f|t)(\d+)a? .* l=(\S+)\s*$", line)
+            if match:
+                name = "core_rs" + match.group(3).replace(".", "p")
+                if match.group(1) == "f":
+                    fixed = name
+                else:
+                    segments[int(match.group(2))] = name
+    return fixed, segments
+
+
+class StripRow:
+    """Strips in the slots -1 to 16 at one pitch, centred on y, under one implant."""
+
+    def __init__(self, sheet, cells, x0, y):
+        self.sheet = sheet
+        self.heads = {}
+        outlines = []
+        for slot, name in zip(SLOTS, cells):
+            placed = sheet.device(name).place(x0 + slot * STRIP_PITCH, y)
+            self.heads[slot] = strip_pads(placed)
+            outlines.append(placed.trans * placed.device.cell.dbbox())
+        left = min(b.left for b in outlines)
+        right = max(b.right for b in outlines)
+        self.bottom = min(b.bottom for b in outlines)
+        self.top = max(b.top for b in outlines)
+
+        # Strips at this pitch leave gaps in their implants that break the spacing rules.
+        for layer, inset in (("rpm", 0.0), ("psdm", 0.09), ("npc", 0.105)):
+            sheet.box(layer, left + inset, self.bottom + inset, right - inset, self.top - inset)
+
+    def bar(self, slots, side):
+        """Join the UPPER or LOWER heads of slots; return the bar's via height."""
+        heads = [self.heads[slot][side] for slot in slots]
+        bottom = max(h.bottom for h in heads)
+        top = min(h.top for h in heads)
+        self.sheet.box("met1", min(h.left for h in heads), bottom, max(h.right for h in heads), top)
+        return on_grid((bottom + top) / 2)
+
+    def short(self, slots):
+        """Dummies, tied end to end over their bodies."""
+        upper = [self.heads[slot][0] for slot in slots]
+        lower = [self.heads[slot][1] for slot in slots]
+        self.sheet.box("met1", min(h.left for h in upper), max(h.bottom for h in lower),
+                       max(h.right for h in upper), min(h.top for h in upper))
+
+
+def switch_pair(sheet, x, y):
+    """A tap's column device (left) and row device (right) on one diffusion, sharing a strip.
+
+    Strips from the left: m t m t m VDD m VDD m. The m strips join on met2 below the middle,
+    t and VDD above it. Returns the strips and both gate points.
+    """
+    cell = sheet.device("core_switch")
+    finger = cell.columns[1].center().x - cell.columns[0].center().x
+    column = cell.place(x, y)
+    row = cell.place(x + 4 * finger, y)
+    strips = [box.center().x for box in column.columns + row.columns[1:]]
+
+    # gates: pads joined above and below, and round the outer strip
+    gates = []
+    for device, side in ((column, -1), (row, 1)):
+        x_gate = (strips[0] if side < 0 else strips[-1]) + 0.5 * side
+        lower = [p for p in device.pads if p.center().y < y]
+        upper = [p for p in device.pads if p.center().y > y]
+        for pads in (lower, upper):
+            sheet.box("met1", min(min(p.left for p in pads), x_gate - 0.14), pads[0].bottom,
+                      max(max(p.right for p in pads), x_gate + 0.14), pads[0].top)
+        sheet.box("met1", x_gate - 0.14, lower[0].bottom, x_gate + 0.14, upper[0].top)
+        gates.append((on_grid(x_gate), y if side < 0 else y - 1.6))
+    for x_gate, y_gate in gates:
+        via_m1m2(sheet, x_gate, y_gate)
+        via_m2m3(sheet, x_gate, y_gate)
+
+    # m, then t and VDD
+    for index in (0, 2, 4, 6, 8):
+        via_m1m2(sheet, strips[index], y - 1.0)
+    sheet.hwire("met2", strips[0] - 0.145, strips[8] + 0.145, y - 1.0, 0.32)
+    for index in (1, 3, 5, 7):
+        via_m1m2(sheet, strips[index], y + 1.0)
+    sheet.hwire("met2", strips[1] - 0.145, strips[3] + 0.145, y + 1.0, 0.32)
+    sheet.hwire("met2", strips[5] - 0.145, strips[7] + 0.145, y + 1.0, 0.32)
+    for index in (5, 7):
+        via_m2m3(sheet, strips[index], y + 1.0)
+    return strips, gates
+
+
+def draw_trim(sheet, x0, y0):
+    """The Rs array, strip 0 of each row at x0 and its bottom at y0. Returns the x of each
+    port line on the right and the heights that it must reach inside."""
+    fixed, segments = rs_strips()
+    pitch = STRIP_PITCH
+
+    def gap(position):
+        return x0 + (2 * position - 0.5) * pitch
+
+    # The chain runs left to right in even rows and back in odd ones, a segment's two strips
+    # side by side. A tap is the bar between two segments, so position j of a row is the gap
+    # between slots 2j - 1 and 2j, and the end positions 0 and 8 are shared with the next row.
+    def segment(row, slot):
+        pair = slot // 2
+        index = 8 * row + (pair if row % 2 == 0 else 7 - pair)
+        return index if index in segments else None
+
+    def tap(row, position):
+        return 8 * row + (position if row % 2 == 0 else 8 - position)
+
+    # port lines beyond the last pair's gate, VDD innermost
+    right = gap(8) + PAIR_OFFSET + 3.52
+    ports = {net: on_grid(right + 1.2 + PORT_PITCH * k) for k, net in enumerate(("VDD", "ns", "su", "VSS"))}
+    reach = {net: [] for net in ports}
+    x_vdd = x0 - pitch
+
+    # fixed part: t0 on the upper head of slot 0, ns on that of slot 11, dummies round them
+    cells = [fixed] * len(SLOTS)
+    height = sheet.device(fixed).cell.dbbox().height()
+    fixed_row = StripRow(sheet, cells, x0, y0 + height / 2)
+    fixed_row.short([-1])
+    fixed_row.short(range(12, 17))
+    for slot in range(0, 12, 2):
+        fixed_row.bar([slot, slot + 1], LOWER)
+    for slot in range(1, 11, 2):
+        fixed_row.bar([slot, slot + 1], UPPER)
+    y = on_grid(fixed_row.heads[11][UPPER].center().y)
+    via_m1m2(sheet, x0 + 11 * pitch, y)
+    sheet.hwire("met2", x0 + 11 * pitch, ports["ns"], y, 0.32)
+    sheet.via(ports["ns"], y, "met2", "met3")
+    via_m3m4(sheet, ports["ns"], y)
+    reach["ns"].append(y)
+    dummies = [(fixed_row, -1), (fixed_row, 16)]
+    top = fixed_row.top + 1.0
+
+    # tap rows, each with its switches in the band above
+    rows, bands, vias = [], [], {}
+    for row in range(TAP_ROWS):
+        # a dummy takes the length of the nearest segment
+        active = [slot for slot in range(16) if segment(row, slot) is not None]
+        cells = [segments[segment(row, min(active, key=lambda near: abs(near - slot)))] for slot in SLOTS]
+        height = max(sheet.device(name).cell.dbbox().height() for name in cells)
+        strips = StripRow(sheet, cells, x0, top + height / 2)
+        idle = [slot for slot in range(16) if slot not in active]
+        strips.short([-1] + [slot for slot in idle if slot < 8])
+        strips.short([slot for slot in idle if slot >= 8] + [16])
+        dummies += [(strips, -1), (strips, 16)]
+
+        for position in range(9):
+            slots = [slot for slot in range(2 * position - 2, 2 * position + 2) if slot in active]
+            if not slots:
+                continue
+            y = strips.bar(slots, LOWER if position % 2 == 0 else UPPER)
+            x = gap(position)
+            if not {2 * position - 1, 2 * position} <= set(slots):
+                x_via = x + (0.8 if min(slots) >= 2 * position else -0.8)
+                sheet.hwire("met2", x, x_via, y, 0.32)
+                x = x_via
+            via_m1m2(sheet, on_grid(x), y)
+            vias.setdefault(tap(row, position), []).append(y)
+        rows.append(strips)
+        bands.append(on_grid(strips.top + 4.6))
+        top = strips.top + 7.8
+
+    # t0 down to the fixed part
+    upper, lower = fixed_row.heads[0][UPPER], rows[0].heads[0][LOWER]
+    sheet.box("met1", upper.left, upper.bottom, upper.right, lower.top)
+
+    # bands: well tap, VDD and row lines on met3, switches
+    columns = {}
+    for row, y in enumerate(bands):
+        well_tap(sheet, on_grid(x0 - pitch - 2.5), on_grid(right), y - 3.3)
+        for position in range(8):
+            x = on_grid(gap(position) + 7.2)
+            sheet.square("mcon", x, y - 3.3, 0.17)
+            sheet.via(x, y - 3.3, "met1", "met2")
+            sheet.vwire("met2", x, y - 3.3, y + 1.0, 0.3)
+            via_m2m3(sheet, x, y + 1.0)
+        sheet.hwire("met3", x_vdd - 0.2, ports["VDD"] + 0.2, y + 1.0, 0.5)
+        via_m3m4(sheet, x_vdd, y + 1.0)
+        via_m3m4(sheet, ports["VDD"], y + 1.0)
+        reach["VDD"].append(y + 1.0)
+
+        positions = range(8) if row % 2 == 0 else range(1, 9)
+        gates = []
+        for position in positions:
+            k = tap(row, position)
+            x = gap(position)
+            strips, (column_gate, row_gate) = switch_pair(sheet, x + PAIR_OFFSET, y)
+            gates.append(row_gate)
+
+            # tap riser from its bar, or from the row below where the rows meet
+            low = min(vias[k])
+            sheet.vwire("met2", x, low - 0.16, y + 1.16, 0.3)
+            sheet.hwire("met2", x - 0.15, strips[1], y + 1.0, 0.32)
+
+            # column gate to its line: even rows on the right line of a position, odd on the left
+            x_line = on_grid(x - (1.5 if row % 2 == 0 else 2.7))
+            sheet.hwire("met3", x_line - 0.2, column_gate[0] + 0.2, y, 0.4)
+            via_m3m4(sheet, x_line, y)
+            columns.setdefault(k % TAP_COLUMNS, set()).add(x_line)
+
+        xs = [x for x, _ in gates]
+        sheet.hwire("met3", min(xs) - 0.2, max(xs) + 0.2, gates[0][1], 0.4)
+        sheet.label("met3", (min(xs) + max(xs)) / 2, gates[0][1], f"TR_B{row}")
+
+    # xcs1 and xcs2, a pair at the free end of a tap row's band, both gates at VSS
+    # Its drain su leaves on met3 above the pair, since the next row's first tap rises at its left.
+    y = bands[SWITCH_ROW]
+    strips, gates = switch_pair(sheet, gap(8) + PAIR_OFFSET, y)
+    sheet.vwire("met2", strips[3], y + 1.0, y + 2.8, 0.3)
+    via_m2m3(sheet, strips[3], y + 2.8)
+    sheet.hwire("met3", strips[3] - 0.2, ports["su"] + 0.2, y + 2.8, 0.4)
+    via_m3m4(sheet, ports["su"], y + 2.8)
+    reach["su"].append(y + 2.8)
+    for x, y_gate in gates:
+        sheet.hwire("met3", x - 0.2, ports["VSS"] + 0.2, y_gate, 0.4)
+        via_m3m4(sheet, ports["VSS"], y_gate)
+        reach["VSS"].append(y_gate)
+
+    # dummies to VDD, on the left through a met4 line of their own
+    lefts = []
+    for strips, slot in dummies:
+        upper, lower = strips.heads[slot]
+        x, y = upper.center().x, on_grid((lower.top + upper.bottom) / 2)
+        if slot < 0:
+            sheet.via(x, y, "met1", "met4")
+            lefts.append(y)
+        else:
+            sheet.via(x, y, "met1", "met3")
+            sheet.hwire("met3", x, ports["VDD"] + 0.2, y, 0.5)
+            via_m3m4(sheet, ports["VDD"], y)
+            reach["VDD"].append(y)
+    sheet.vwire("met4", x_vdd, min(lefts) - 0.4, max(bands) + 1.4, 0.8)
+
+    # column lines, joined in pairs over the top
+    y_track = bands[-1] + 3.6
+    for column in range(TAP_COLUMNS):
+        xs = sorted(columns[column])
+        y = y_track + 0.8 * column
+        for x in xs:
+            sheet.vwire("met4", x, bands[0] - 0.3, y + 0.3, 0.4)
+            via_m3m4(sheet, x, y)
+        sheet.hwire("met3", xs[0] - 0.2, xs[-1] + 0.2, y, 0.4)
+        sheet.label("met3", (xs[0] + xs[-1]) / 2, y, f"TC_B{column}")
+
+    # one n-well under strips and switches
+    sheet.box("nwell", x0 - pitch - 4.0, y0 - 1.0, right + 0.6, max(bands) + 3.2)
+    return ports, reach
 
 
 def draw_core(sheet):
     startup = [[line.split()[1:] for line in block.strip().splitlines()]
                for block in CORE_STARTUP.split("---")]
     names = {"core_n4l2", "core_n4l1", "core_n1l0p5", "core_p1l0p5", "core_pu", "core_pw",
-             "core_pwc", "core_rs", "core_rd", "core_mim"}
+             "core_pwc", "core_rd", "core_mim"}
     names.update(line[0] for block in startup for line in block)
     dev = {name: sheet.device(name) for name in sorted(names)}
     rows = []
@@ -828,13 +1116,11 @@ def draw_core(sheet):
     nmos.mos(dev["core_n1l0p5"], ("VGN", "OFF", "VSS", "VSS"))
     nmos.mos(dev["core_n1l0p5"], ("VGN", "KICK", "VSS", "VSS"))
 
-    # Rs with end dummies, then the wide PMOS between the two halves of the unit
+    # the wide PMOS between the two halves of the unit
     pmos = next_row()
-    pmos.resistor(dev["core_rs"], [("VDD", "VDD"), ("VDD", "rs1"), ("rs1", "rs2"),
-                                   ("rs2", "rs3"), ("rs3", "ns"), ("VDD", "VDD")], "VDD")
-    pmos.mos(dev["core_pu"], ("VGP", "VGP", "VDD", "VDD"))
+    pmos.mos(dev["core_pu"], ("VGP", "VGP", "su", "VDD"))
     pmos.mos(dev["core_pw"], ("dw", "VGP", "ns", "ns"))
-    pmos.mos(dev["core_pu"], ("VGP", "VGP", "VDD", "VDD"))
+    pmos.mos(dev["core_pu"], ("VGP", "VGP", "su", "VDD"))
     pmos.mos(dev["core_pwc"], ("VGN", "VCQ", "dw", "ns"))
     pmos.mos(dev["core_p1l0p5"], ("VGP", "OFF_B", "VDD", "VDD"))
     pmos.mos(dev["core_p1l0p5"], ("VGP", "KICK_B", "VDD", "VDD"))
@@ -850,7 +1136,12 @@ def draw_core(sheet):
     for _ in range(4):
         row.capacitor(dev["core_mim"], "vt", "VSS")
 
-    route_rows(sheet, rows)
+    # Rs and its switches on the left, joined through the lowest channels
+    ports, reach = draw_trim(sheet, TRIM_ORIGIN[0], TRIM_ORIGIN[1])
+    ends = route_rows(sheet, rows, ports)
+    for net, x in ports.items():
+        ys = reach[net] + [ends[net]]
+        sheet.vwire("met4", x, min(ys) - 0.3, max(ys) + 0.3, 0.6)
 
 
 DRAW = {"giabo_bank": draw_bank, "giabo_core": draw_core}

@@ -12,7 +12,7 @@ PLOT_JOBS := 4
 PLOT_RIPPLE_RUN = signoff sim sim/plots.toml supply --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) \
 	--out $(ANALYSIS_OUT)/plots/ripple
 
-.PHONY: oppoints crossings noise-shares plots plot-ripple
+.PHONY: oppoints crossings noise-shares plots plot-ripple trim-mismatch
 
 bench/oppoints.sp: scripts/oppoints.py $(OPPOINT_CELLS)
 	python3 scripts/oppoints.py deck $@
@@ -30,6 +30,10 @@ oppoints: ctrl bench/oppoints.sp
 crossings: ctrl
 	signoff sim sim/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		-j $(ANALYSIS_JOBS) --out $(ANALYSIS_OUT)/crossings
+
+# the trim search on 30 mismatch samples at tt, about ten minutes of one core a sample
+trim-mismatch: ctrl layout
+	signoff sim sim/trim_mismatch.toml trim --corner tt -j $(PLOT_JOBS) --out $(ANALYSIS_OUT)/trim_mismatch
 
 # every instance's share of each output's noise, from the schematic, which keeps the device names
 noise-shares: ctrl

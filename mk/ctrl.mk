@@ -1,7 +1,7 @@
 # giabo_ctrl: synthesis and SPICE netlist
 
 CTRL_BUILD := build/ctrl
-CTRL_PORTS := TCK TDI TLD TRST_N EN TDO off off_b kick kick_b tsel
+CTRL_PORTS := TCK TDI TLD TRST_N EN TRIM_IN TDO off off_b kick kick_b tsel tr_b tc_b
 
 .PHONY: ctrl ctrl-test
 

@@ -12,8 +12,8 @@ layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_BUILD)/$(cell).gds)
 
 layout-png: $(foreach cell,$(LAYOUT_CELLS),doc/layout_$(cell).png)
 
-# one Magic run writes every device cell that layout/devices.tcl lists
-$(DEVICE_STAMP): layout/devices.tcl
+# one Magic run writes every device cell that layout/devices.tcl lists, Rs strips by the netlist's lengths
+$(DEVICE_STAMP): layout/devices.tcl cells/giabo_core.spice
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(@D)/magic.log 2>&1
 	touch $@

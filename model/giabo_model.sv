@@ -1,14 +1,10 @@
 `timescale 1ns / 1ps
 
-// Real-number model of the Giabo bias generator, with currents in uA.
-// Each output is the core's branch current times its mirror ratio. The core current
-// and each ratio move linearly with supply about the fit point, and the core current
-// also with temperature. After a start from the supply crossing 1.62 V, from EN or
-// from the release of KICK, the outputs stay off for the start delay (the sunk ones
-// a little longer), sit at their error while the filter bypass is on, and then settle
-// with the filter's time constant. The serial register is the RTL of giabo_ctrl, so a testbench drives the
-// test port exactly as a tester does. The defaults are design targets; the model
-// bench sets every parameter from block runs at its corner.
+// Real-number model of the Giabo bias generator around the RTL of giabo_ctrl, with currents in uA.
+// Each output is the core's branch current times its mirror ratio, and the core current follows
+// supply, temperature and the Rs tap that the trim lines select. After a start the outputs stay
+// off for the start delay, sit at their error while the filter bypass is on, and then settle with
+// the filter's time constant, which also carries them from one trim code to the next.
 
 module giabo_model #(
     // fit point of the block runs
@@ -33,6 +29,12 @@ module giabo_model #(
     parameter real RATIO_PER_V_4 = 0.0,
     parameter real RATIO_PER_V_5 = 0.0,
     parameter real RATIO_PER_V_6 = 0.0,
+
+    // core current at taps 0, 17, 57 and 79 against the untrimmed tap 37
+    parameter real GAIN_TAP_0 = 1.58,
+    parameter real GAIN_TAP_17 = 1.28,
+    parameter real GAIN_TAP_57 = 0.789,
+    parameter real GAIN_TAP_79 = 0.608,
 
     // test-pin replica against its own output
     parameter real REPLICA_1 = 1.0,
@@ -69,6 +71,7 @@ module giabo_model #(
     input  logic TDI,
     input  logic TLD,
     input  logic TRST_N,
+    input  logic [6:0] TRIM_IN,
     output logic TDO,
     output real  ip1,
     output real  ip2,
@@ -86,10 +89,12 @@ module giabo_model #(
     logic       kick;
     logic       kick_b;
     logic [5:0] tsel;
+    logic [9:0] tr_b;
+    logic [7:0] tc_b;
 
     giabo_ctrl control (
-        .TCK(TCK), .TDI(TDI), .TLD(TLD), .TRST_N(TRST_N), .EN(EN), .TDO(TDO),
-        .off(off), .off_b(off_b), .kick(kick), .kick_b(kick_b), .tsel(tsel)
+        .TCK(TCK), .TDI(TDI), .TLD(TLD), .TRST_N(TRST_N), .EN(EN), .TRIM_IN(TRIM_IN), .TDO(TDO),
+        .off(off), .off_b(off_b), .kick(kick), .kick_b(kick_b), .tsel(tsel), .tr_b(tr_b), .tc_b(tc_b)
     );
 
     // Start events
@@ -130,6 +135,32 @@ module giabo_model #(
         return 1.0 - bypass_error * $exp(-(age - bypass_ns) / (1e3 * filter_us));
     endfunction
 
+    // Rs taps
+    localparam int TAPS = 80;
+    localparam int UNTRIMMED_TAP = 37;
+    localparam int COLUMNS = 8;
+    localparam int NO_TAP = -1;
+    localparam int UNKNOWN_TAP = -2;
+
+    // Piecewise linear in the logarithm between the fitted taps, since each tap steps Rs by a
+    // fixed fraction and the current goes as a power of Rs.
+    function automatic real trim_gain(input int index);
+        int  low_tap;
+        int  high_tap;
+        real low_gain;
+        real high_gain;
+        if (index < 17) begin
+            low_tap = 0;   low_gain = GAIN_TAP_0;   high_tap = 17; high_gain = GAIN_TAP_17;
+        end else if (index < UNTRIMMED_TAP) begin
+            low_tap = 17;  low_gain = GAIN_TAP_17;  high_tap = UNTRIMMED_TAP; high_gain = 1.0;
+        end else if (index < 57) begin
+            low_tap = UNTRIMMED_TAP; low_gain = 1.0; high_tap = 57; high_gain = GAIN_TAP_57;
+        end else begin
+            low_tap = 57;  low_gain = GAIN_TAP_57;  high_tap = TAPS - 1; high_gain = GAIN_TAP_79;
+        end
+        return $exp($ln(low_gain) + ($ln(high_gain) - $ln(low_gain)) * (index - low_tap) / (high_tap - low_tap));
+    endfunction
+
     function automatic real core_ua(input real supply, input real temperature);
         return CORE_UA * (1.0 + CORE_PER_V * (supply - VDD_FIT) + CORE_PER_C * (temperature - TEMP_FIT));
     endfunction
@@ -138,18 +169,64 @@ module giabo_model #(
         return ratio * (1.0 + per_volt * (supply - VDD_FIT));
     endfunction
 
+    // Trim state
+    // A new tap moves the core at once, and each filtered gate then follows it with its own time
+    // constant. With the block off there is nothing to settle, so both follow at once.
+    int      tap;
+    real     gain_target = 1.0;
+    real     gain_sourced = 1.0;
+    real     gain_sunk = 1.0;
+    realtime gain_time = 0.0;
+
+    // Where several taps conduct, the lowest one shorts every segment above it and sets Rs.
+    always_comb begin
+        tap = NO_TAP;
+        for (int k = TAPS - 1; k >= 0; k--)
+            if (!tr_b[k / COLUMNS] && !tc_b[k % COLUMNS])
+                tap = k;
+        // Icarus 13 keeps the first result of $isunknown on a concatenation, so we reduce the lines.
+        if ((^{tr_b, tc_b}) === 1'bx)
+            tap = UNKNOWN_TAP;
+    end
+
+    function automatic real follow(input real gain, input real target, input real elapsed_ns, input real filter_us);
+        if (!running || gain != gain || target != target)
+            return target;
+        return target + (gain - target) * $exp(-elapsed_ns / (1e3 * filter_us));
+    endfunction
+
     // Outputs
     logic tick = 1'b0;
 
     always #(STEP_NS) tick = !tick;
 
-    always @(tick, vdd, temp, running, start_time, tsel) begin
+    always @(tick, vdd, temp, running, start_time, tsel, tap) begin
         real core;
         real sourced;
         real sunk;
+
+        gain_sourced = follow(gain_sourced, gain_target, $realtime - gain_time, FILTER_SOURCED_US);
+        gain_sunk = follow(gain_sunk, gain_target, $realtime - gain_time, FILTER_SUNK_US);
+        gain_time = $realtime;
+
+        // With no tap conducting Rs is open and the loop carries nothing. An unknown line gives NaN,
+        // which the reset test counts as an unknown output.
+        if (tap >= 0)
+            gain_target = trim_gain(tap);
+        else if (tap == NO_TAP)
+            gain_target = 0.0;
+        else
+            gain_target = $bitstoreal(64'h7FF8_0000_0000_0000);
+        if (!running) begin
+            gain_sourced = gain_target;
+            gain_sunk = gain_target;
+        end
+
         core = core_ua(vdd, temp);
         sourced = settled(FILTER_SOURCED_US, 0.0);
         sunk = settled(FILTER_SUNK_US, SUNK_LAG_US);
+        sourced = sourced == 0.0 ? 0.0 : sourced * gain_sourced;
+        sunk = sunk == 0.0 ? 0.0 : sunk * gain_sunk;
 
         ip1 = mirror(RATIO_1, RATIO_PER_V_1, vdd) * core * sourced;
         ip2 = mirror(RATIO_2, RATIO_PER_V_2, vdd) * core * sourced;

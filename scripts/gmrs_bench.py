@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """gm of the core's unit PMOS times Rs, on whatever netlist of giabo_core signoff hands over."""
 
+import os
 import re
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from command_bench import BenchError, environment
 
 # Typical gm times Rs, read by this bench on the extracted core at tt and 27 C. Record it again whenever
 # the core changes, since gm_rs is taken against it.
-GM_RS_TYPICAL = 1.09324
+GM_RS_TYPICAL = 1.1486
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "cells" / "giabo_core.spice"
@@ -19,7 +20,7 @@ CORE = "giabo_core"
 CORE_PATH = "xdut.xcore"
 UNIT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 STRIP_MODEL = "sky130_fd_pr__res_high_po"
-LIVE_UA = (10.0, 40.0)
+LIVE_UA = (5.0, 60.0)
 OUTPUTS = ["ip1", "ip2", "ip3", "ip4", "in1", "in2"]
 
 
@@ -91,21 +92,21 @@ def number(device, key):
 
 
 def unit_fingers(devices):
-    """Fingers of the unit PMOS: gate on VGP, one end on VGP and the other on VDD."""
+    """Fingers of the unit PMOS: the diode on VGP (the wide PMOS has its drain on dw)."""
     fingers = []
     for device in devices:
         if device.model != UNIT_MODEL or len(device.nets) != 4:
             continue
         drain, gate, source, _ = device.nets
-        if gate == "vgp" and {drain, source} == {"vgp", "vdd"}:
+        if gate == "vgp" and "vgp" in (drain, source):
             fingers.append(device)
     if not fingers:
-        raise BenchError("no finger of the unit PMOS (gate and one end on VGP, the other on VDD)")
+        raise BenchError("no finger of the unit PMOS (gate and one end on VGP)")
     return fingers
 
 
 def rs_strips(devices):
-    """Strips of Rs, walked from ns towards VDD, and the ones that end on ns."""
+    """Strips of Rs, walked from ns through the fixed part and the tap segments, and the ones that end on ns."""
     resistors = [device for device in devices if device.model.startswith(STRIP_MODEL) and len(device.nets) == 3]
     strips = []
     reached = {"ns"}
@@ -118,12 +119,14 @@ def rs_strips(devices):
                 continue
             strips.append(resistor)
             other = ends[1] if ends[0] == net else ends[0]
-            if other != "vdd" and other not in reached:
+            if other not in reached:
                 reached.add(other)
                 frontier.append(other)
-    if not any("vdd" in strip.nets[:2] for strip in strips):
-        raise BenchError("no path of res_high_po strips from VDD to ns")
+    if "vdd" in reached:
+        raise BenchError("a res_high_po strip joins VDD to the chain of Rs, which only tap switches may do")
     ending = [strip for strip in strips if "ns" in strip.nets[:2]]
+    if not ending:
+        raise BenchError("no res_high_po strip ends on ns")
     return strips, ending
 
 
@@ -154,7 +157,7 @@ def orientation(strip):
     return 1 if strip.nets[1] == "ns" else -1
 
 
-def deck(header, netlist, fingers, ending):
+def deck(header, netlist, fingers, ending, trim=0):
     probes = [gm_probe(finger) for finger in fingers] + [current_probe(strip) for strip in ending]
     lines = [
         "* giabo gmrs: unit PMOS gm and Rs, written by scripts/gmrs_bench.py for this netlist",
@@ -170,6 +173,9 @@ def deck(header, netlist, fingers, ending):
         "vtck tck_d 0 0",
         "vtdi tdi_d 0 0",
         "vtld tld_d 0 0",
+        f".param trim_from={trim}",
+        ".param trim_to=0",
+        ".param trim_at=1",
         f".include {ROOT / 'bench' / 'harness.sp'}",
         "",
         ".control",
@@ -222,11 +228,21 @@ def figures(outputs, vrs, gm, irs):
     }
 
 
+def trim_code(environ):
+    """The TRIM_IN code of this run, from a row's at = {trim_from = ...}; zero, the untrimmed tap, without one."""
+    text = environ.get("SIGNOFF_TRIM_FROM", "0")
+    try:
+        return int(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TRIM_FROM is '{text}', not a whole code")
+
+
 def main():
     try:
         netlist = Path(environment("SIGNOFF_NETLIST"))
         header = Path(environment("SIGNOFF_HEADER"))
         folder = Path(environment("SIGNOFF_DIR"))
+        trim = trim_code(os.environ)
 
         # devices by nets
         devices = read_subckt(netlist)
@@ -237,7 +253,7 @@ def main():
         print(f"Rs strips: {' '.join(strip.name for strip in strips)}, ending on ns: {' '.join(s.name for s in ending)}")
 
         # simulation
-        (folder / "gmrs.sp").write_text(deck(header.resolve(), netlist.resolve(), fingers, ending))
+        (folder / "gmrs.sp").write_text(deck(header.resolve(), netlist.resolve(), fingers, ending, trim))
         result = subprocess.run(
             ["ngspice", "-b", "gmrs.sp"], cwd=folder, stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -254,7 +270,7 @@ def main():
     # figures
     result = figures(**measured)
     if result is None:
-        print("an output or twice the current in Rs is outside 10 to 40 uA, so no gm times Rs is given")
+        print("an output or twice the current in Rs is outside 5 to 60 uA, so no gm times Rs is given")
         return 0
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

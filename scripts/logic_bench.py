@@ -97,14 +97,27 @@ def run(run_dir):
     reset_tb = ROOT / "bench" / "reset_tb.sv"
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    # Compile all three before simulating any
-    logic_image = compile_bench("logic_tb", "logic_tb", [logic_tb, model, rtl], run_dir)
+    # Compile all four before simulating any
+    logic_images = {
+        "logic_rtl": compile_bench("logic_rtl", "logic_tb", [logic_tb, model, rtl], run_dir),
+        "logic_gates": compile_bench("logic_gates", "logic_tb", [logic_tb, model, gates, *kit_files], run_dir,
+                                     GATE_DEFINES),
+    }
     reset_rtl_image = compile_bench("reset_rtl", "reset_tb", [reset_tb, model, rtl], run_dir)
     reset_gates_image = compile_bench("reset_gates", "reset_tb", [reset_tb, model, gates, *kit_files], run_dir,
                                       GATE_DEFINES)
 
-    logic, logic_failed = read_run("logic_tb", simulate("logic_tb", logic_image, run_dir), ("checks", "failures"),
-                                   "logic_tb finished", "failures")
+    # The testbench runs on the RTL and on the synthesised gates, and both count
+    checks = 0
+    failures = 0
+    logic_failed = []
+    for name, image in logic_images.items():
+        text = simulate(name, image, run_dir, [f"+netlist={name.split('_')[1]}"])
+        values, failed = read_run(name, text, ("checks", "failures"), "logic_tb finished", "failures")
+        checks += values["checks"]
+        failures += values["failures"]
+        logic_failed += failed
+
     unknowns = 0
     reset_failed = []
     for name, image in (("reset_rtl", reset_rtl_image), ("reset_gates", reset_gates_image)):
@@ -112,7 +125,7 @@ def run(run_dir):
         values, failed = read_run(name, text, ("reset_unknowns",), "reset_tb finished", "reset_unknowns")
         unknowns += values["reset_unknowns"]
         reset_failed += failed
-    return logic["failures"], logic["checks"], unknowns, logic_failed + reset_failed
+    return failures, checks, unknowns, logic_failed + reset_failed
 
 
 def main():

@@ -25,7 +25,7 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt -purge
 
-# One clock buffer, so that the ten flops see a sharp, common edge although the tester
+# One clock buffer, so that every flop sees a sharp, common edge although the tester
 # drives TCK through its source impedance. The liberty boxes carry no clkbuf_sink mark.
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A giabo_ctrl

@@ -289,8 +289,8 @@ class StartupBench(BenchTestCase):
             cls.runs[tramp, vdd] = run_bench(
                 "startup", "giabo_startup.spice", f"tramp_{tramp}_vdd_{vdd}", [f"vdd={vdd}", f"tramp={tramp}"]
             )
-        cls.low = run_bench("startup", "giabo_startup.spice", "low", ["final2=9u"])
-        cls.high = run_bench("startup", "giabo_startup.spice", "high", ["final5=41u"])
+        cls.low = run_bench("startup", "giabo_startup.spice", "low", ["final2=4u"])
+        cls.high = run_bench("startup", "giabo_startup.spice", "high", ["final5=61u"])
 
     def read_time(self, tramp, vdd):
         return {"1u": 1e-6, "100u": 100e-6}[tramp] * 1.62 / vdd + 50e-6
@@ -585,6 +585,60 @@ class MismatchBench(BenchTestCase):
 
     def test_output_above_range_gives_no_figure(self):
         self.assertNoFigure(self.high, [f"d_{first}_{second}" for first, second in self.pairs] + ["settle_pct"])
+
+
+class DipBench(BenchTestCase):
+    deep = [0.3, -0.5, 0.2, -0.1, 0.4, -0.25]
+    shallow = [-0.2, 0.1, -0.6, 0.35, -0.15, 0.05]
+    tau = 20e-6
+    figures = ("settle_pct", "settle_deep_pct", "settle_shallow_pct")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.nominal = run_bench("dip", "giabo_dip.spice", "nominal")
+        cls.low_supply = run_bench("dip", "giabo_dip.spice", "low_supply", ["vdd=1.62"])
+        cls.deep_worst = run_bench("dip", "giabo_dip.spice", "deep_worst", ["deep6=-0.8"])
+        cls.dead = run_bench("dip", "giabo_dip.spice", "dead", ["final2=0"])
+        cls.dead_after = run_bench("dip", "giabo_dip.spice", "dead_after", ["again4=0"])
+
+    def errors(self, deep, shallow):
+        # each return is read 50 us after it, against 140 to 150 us after the second one
+        decay = math.exp(-50e-6 / self.tau)
+        end = [1 + tail * mean_decay(140e-6, 150e-6, self.tau) for tail in shallow]
+        deep_errors = [100 * abs((1 + tail * decay) / final - 1) for tail, final in zip(deep, end)]
+        shallow_errors = [100 * abs((1 + tail * decay) / final - 1) for tail, final in zip(shallow, end)]
+        return deep_errors, shallow_errors
+
+    def test_worst_output_after_each_dip(self):
+        # IP2 is worst after the deep dip and IP3 after the shallow one
+        deep_errors, shallow_errors = self.errors(self.deep, self.shallow)
+        for run in (self.nominal, self.low_supply):
+            with self.subTest(run=run.folder.name):
+                self.assertFigures(run, "settle_deep_pct", [max(deep_errors)], rel=5e-4)
+                self.assertFigures(run, "settle_shallow_pct", [max(shallow_errors)], rel=5e-4)
+
+    def test_worst_over_both_dips_from_the_shallow_dip(self):
+        _, shallow_errors = self.errors(self.deep, self.shallow)
+        self.assertFigures(self.nominal, "settle_pct", [max(shallow_errors)], rel=5e-4)
+
+    def test_worst_over_both_dips_from_the_deep_dip(self):
+        deep = self.deep[:5] + [-0.8]
+        deep_errors, shallow_errors = self.errors(deep, self.shallow)
+        self.assertGreater(max(deep_errors), max(shallow_errors))
+        self.assertFigures(self.deep_worst, "settle_pct", [max(deep_errors)], rel=5e-4)
+        self.assertFigures(self.deep_worst, "settle_deep_pct", [deep_errors[5]], rel=5e-4)
+
+    def test_bypass_after_each_return(self):
+        for run in (self.nominal, self.low_supply):
+            with self.subTest(run=run.folder.name):
+                self.assertFigures(run, "bypass_deep_us", [7.0], abs_tol=2e-3)
+                self.assertFigures(run, "bypass_shallow_us", [9.0], abs_tol=2e-3)
+
+    def test_dead_output_gives_no_figure(self):
+        self.assertNoFigure(self.dead, self.figures)
+
+    def test_output_dead_after_the_second_dip_gives_no_figure(self):
+        self.assertNoFigure(self.dead_after, self.figures)
 
 
 if __name__ == "__main__":

@@ -36,8 +36,8 @@ class DeviceSearch(unittest.TestCase):
     def test_schematic_unit_pmos_and_strips(self):
         self.assertEqual(names(gmrs_bench.unit_fingers(self.schematic)), ["xpu"])
         strips, ending = gmrs_bench.rs_strips(self.schematic)
-        self.assertEqual(names(strips), ["xrs1", "xrs2", "xrs3", "xrs4"])
-        self.assertEqual(names(ending), ["xrs4"])
+        self.assertEqual(names(strips), ["xrf1", "xrf2", "xrt0a", "xrt0b"])
+        self.assertEqual(names(ending), ["xrf2"])
 
     def test_split_fingers_in_either_order(self):
         fingers = gmrs_bench.unit_fingers(self.split)
@@ -54,10 +54,10 @@ class DeviceSearch(unittest.TestCase):
     def test_probe_names(self):
         finger = [device for device in self.split if device.name == "x5"][0]
         strip = [device for device in self.split if device.name == "x73"][0]
-        drawn = [device for device in self.schematic if device.name == "xrs4"][0]
+        drawn = [device for device in self.schematic if device.name == "xrf2"][0]
         self.assertEqual(gmrs_bench.gm_probe(finger), "@m.xdut.xcore.x5.msky130_fd_pr__pfet_01v8_lvt[gm]")
         self.assertEqual(gmrs_bench.current_probe(strip), "@r.xdut.xcore.x73.x0.rbody[i]")
-        self.assertEqual(gmrs_bench.current_probe(drawn), "@r.xdut.xcore.xrs4.rbody[i]")
+        self.assertEqual(gmrs_bench.current_probe(drawn), "@r.xdut.xcore.xrf2.rbody[i]")
 
     def test_deck_saves_every_probe(self):
         fingers = gmrs_bench.unit_fingers(self.split)
@@ -76,10 +76,22 @@ class DeviceSearch(unittest.TestCase):
         with self.assertRaises(gmrs_bench.BenchError):
             gmrs_bench.check_fingers(fingers, gmrs_bench.unit_fingers(self.schematic))
 
-    def test_no_path_to_vdd_fails(self):
-        cut = [device for device in self.split if device.name != "x60"]
+    def test_strip_to_vdd_fails(self):
+        shorted = self.split + [gmrs_bench.parse_instance(
+            "x99 vdd net_2_76 vdd sky130_fd_pr__res_high_po_1p41 l=8".split(), "test")]
+        with self.assertRaises(gmrs_bench.BenchError):
+            gmrs_bench.rs_strips(shorted)
+
+    def test_no_strip_at_ns_fails(self):
+        cut = [device for device in self.split if device.name not in ("x73", "x74")]
         with self.assertRaises(gmrs_bench.BenchError):
             gmrs_bench.rs_strips(cut)
+
+    def test_deck_sets_the_trim_code(self):
+        fingers = gmrs_bench.unit_fingers(self.split)
+        _, ending = gmrs_bench.rs_strips(self.split)
+        text = gmrs_bench.deck(Path("header.spice"), Path("cells.spice"), fingers, ending, trim=-42)
+        self.assertIn(".param trim_from=-42", text)
 
     def test_garbled_netlist_fails(self):
         with self.assertRaises(gmrs_bench.BenchError):
@@ -106,6 +118,19 @@ class Command(unittest.TestCase):
         result = run_script(CASES / "gmrs_absent.spice")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("cannot read", result.stderr)
+
+
+class TrimCode(unittest.TestCase):
+    def test_untrimmed_without_a_parameter(self):
+        self.assertEqual(gmrs_bench.trim_code({}), 0)
+
+    def test_both_ends(self):
+        self.assertEqual(gmrs_bench.trim_code({"SIGNOFF_TRIM_FROM": "-42"}), -42)
+        self.assertEqual(gmrs_bench.trim_code({"SIGNOFF_TRIM_FROM": "37"}), 37)
+
+    def test_garbled_code_fails(self):
+        with self.assertRaises(gmrs_bench.BenchError):
+            gmrs_bench.trim_code({"SIGNOFF_TRIM_FROM": "3u"})
 
 
 class Arithmetic(unittest.TestCase):
@@ -142,8 +167,8 @@ class Arithmetic(unittest.TestCase):
 
     def test_dead_or_wrong_outputs_give_no_figure(self):
         cases = {
-            "low": [9e-6] + LIVE[1:],
-            "high": LIVE[:3] + [41e-6] + LIVE[4:],
+            "low": [4e-6] + LIVE[1:],
+            "high": LIVE[:3] + [61e-6] + LIVE[4:],
             "sunk output of the wrong sign": LIVE[:5] + [20e-6],
         }
         for case, outputs in cases.items():
@@ -151,9 +176,9 @@ class Arithmetic(unittest.TestCase):
                 self.assertIsNone(gmrs_bench.figures(outputs, 0.1, [110e-6], [10e-6]))
 
     def test_rs_current_out_of_range_gives_no_figure(self):
-        self.assertIsNone(gmrs_bench.figures(LIVE, 0.1, [110e-6], [4e-6]))
+        self.assertIsNone(gmrs_bench.figures(LIVE, 0.1, [110e-6], [2e-6]))
         self.assertIsNone(gmrs_bench.figures(LIVE, 0.1, [110e-6], [-10e-6]))
-        self.assertIsNone(gmrs_bench.figures(LIVE, 0.1, [110e-6], [21e-6]))
+        self.assertIsNone(gmrs_bench.figures(LIVE, 0.1, [110e-6], [31e-6]))
 
 
 if __name__ == "__main__":

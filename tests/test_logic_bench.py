@@ -23,13 +23,14 @@ def read_case(name, kind=LOGIC):
 class ReadLog(unittest.TestCase):
     def test_known_answer(self):
         values, failed = read_case("logic_known.txt")
-        self.assertEqual(values, {"checks": 79, "failures": 0})
+        self.assertEqual(values, {"checks": 759, "failures": 0})
         self.assertEqual(failed, [])
 
     def test_fail_line_counted(self):
         values, failed = read_case("logic_fail.txt")
         self.assertEqual(values["failures"], 1)
-        self.assertEqual(failed, ["FAIL select_2_quiet: off, kick and tsel moved to 0 0 000010 at 75000 ns"])
+        self.assertEqual(failed, ["FAIL rtl_select_2_quiet: off, kick, tsel, tr_b and tc_b moved to 0 0 000010 "
+                                  "1111101111 11011111 at 711000 ns"])
 
     def test_reset_unknowns_counted(self):
         values, failed = read_case("logic_reset.txt", RESET)

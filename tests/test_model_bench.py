@@ -132,6 +132,34 @@ class Comparison(unittest.TestCase):
         model["functional"] = [20.0, 20.0, 0.001, 20.0, 21.0, 21.0, 0.0]
         self.assertIsNone(model_bench.errors(model, circuit(self.functional)))
 
+    def test_trimmed_reads_against_trimmed_current(self):
+        # after the trim step the model carries 30 uA, so 0.3 uA off is 1 %, not 1.5 % of 20 uA
+        model = self.model()
+        transistors = circuit(self.functional)
+        for name in ("pd_release", "kick_release"):
+            model[name] = [30.0, 30.0, 30.0, 30.0, 31.5, 31.5, 0.0]
+            transistors[name] = [30.0, 30.0, 30.0, 30.0, -31.5, -31.5, 0.0]
+        transistors["kick_release"][0] = 30.3
+        error, read = model_bench.worst(model_bench.errors(model, transistors))["ip1"]
+        self.assertAlmostEqual(error, 1.0)
+        self.assertEqual(read, "kick_release")
+
+    def test_untrimmed_reads_keep_functional_scale(self):
+        model = self.model()
+        transistors = circuit(self.functional)
+        for name in ("pd_release", "kick_release"):
+            model[name] = [30.0] * 6 + [0.0]
+            transistors[name] = [30.0] * 6 + [0.0]
+        transistors["sel2"] = [20.3] + list(transistors["sel2"][1:])
+        error, read = model_bench.worst(model_bench.errors(model, transistors))["ip1"]
+        self.assertAlmostEqual(error, 1.5)
+        self.assertEqual(read, "sel2")
+
+    def test_dead_trimmed_model_gives_no_table(self):
+        model = self.model()
+        model["pd_release"] = [0.001] * 6 + [0.0]
+        self.assertIsNone(model_bench.errors(model, circuit(self.functional)))
+
     def test_missing_model_read_fails(self):
         model = self.model()
         del model["kick"]
@@ -211,16 +239,31 @@ class Stimulus(unittest.TestCase):
     def test_word_bits_msb_first(self):
         saved = model_bench.SCHEDULE
         try:
-            model_bench.SCHEDULE = [("word", 100.0, 0b10010), ("read", 120.0, "functional")]
-            _, tdi, tld, _ = model_bench.stimulus()
+            model_bench.SCHEDULE = [("word", 100.0, 0b1000000010010), ("read", 120.0, "functional")]
+            tck, tdi, tld, _ = model_bench.stimulus()
         finally:
             model_bench.SCHEDULE = saved
-        # bit 4 (1) from 100 us, bit 3 (0) from 101 us, bit 1 (1) from 103 us
+        # TEN (bit 12, 1) from 100 us, bit 11 (0) from 101 us, bit 4 (1) from 108 us, bit 1 (1) from 111 us
         self.assertIn("100.0010u {vdd}", tdi)
         self.assertIn("101.0010u 0", tdi)
         self.assertNotIn("101.0010u {vdd}", tdi)
-        self.assertIn("103.0010u {vdd}", tdi)
-        self.assertIn("105.0010u {vdd}", tld)
+        self.assertIn("108.0010u {vdd}", tdi)
+        self.assertNotIn("109.0010u {vdd}", tdi)
+        self.assertIn("111.0010u {vdd}", tdi)
+        # the load edge after thirteen bits, and fourteen rising TCK edges in all
+        self.assertIn("113.0010u {vdd}", tld)
+        self.assertNotIn("105.0010u {vdd}", tld)
+        self.assertIn("113.5010u {vdd}", tck)
+        self.assertNotIn("114.5010u {vdd}", tck)
+
+    def test_word_too_wide_fails(self):
+        saved = model_bench.SCHEDULE
+        try:
+            model_bench.SCHEDULE = [("word", 100.0, 1 << 13), ("read", 120.0, "functional")]
+            with self.assertRaises(BenchError):
+                model_bench.stimulus()
+        finally:
+            model_bench.SCHEDULE = saved
 
     def test_schedule_out_of_order_fails(self):
         saved = model_bench.SCHEDULE
@@ -228,6 +271,69 @@ class Stimulus(unittest.TestCase):
             model_bench.SCHEDULE = [("read", 100.0, "functional"), ("word", 90.0, 1)]
             with self.assertRaises(BenchError):
                 model_bench.stimulus()
+        finally:
+            model_bench.SCHEDULE = saved
+
+
+class Trim(unittest.TestCase):
+    def test_tap_lines(self):
+        lines = model_bench.tap_lines(37)
+        low = sorted(line.split()[2] for line in lines if line.startswith("r") and line.split()[1] == "vss")
+        high = [line.split()[2] for line in lines if line.startswith("r") and line.split()[1] == "vdd"]
+        self.assertEqual(low, ["tc_b5", "tr_b4"])
+        self.assertEqual(len(high), 16)
+        self.assertTrue(all(line.endswith(" 1k") for line in lines if line.startswith("r")))
+
+    def test_end_taps(self):
+        for tap, row, column in ((0, "tr_b0", "tc_b0"), (79, "tr_b9", "tc_b7"), (8, "tr_b1", "tc_b0")):
+            lines = model_bench.tap_lines(tap)
+            low = sorted(line.split()[2] for line in lines if line.startswith("r") and line.split()[1] == "vss")
+            self.assertEqual(low, sorted([row, column]))
+
+    def test_tap_outside_range_fails(self):
+        for tap in (-1, 80):
+            with self.assertRaises(BenchError):
+                model_bench.tap_lines(tap)
+
+    def test_core_deck_drives_every_tap_line(self):
+        deck, _ = model_bench.core_deck(1.8, False, 79)
+        self.assertIn("rtr_b9 vss tr_b9 1k", deck)
+        self.assertIn("rtc_b7 vss tc_b7 1k", deck)
+        self.assertIn("rtr_b4 vdd tr_b4 1k", deck)
+        self.assertIn("+ tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7 giabo_core", deck)
+
+    def test_gains_known_answer(self):
+        # core runs at tt: 32.2 uA at tap 0 and 20.36 uA at tap 37
+        gains = model_bench.trim_gains(20.36e-6, {0: 32.2e-6, 17: 26.0e-6, 57: 16.1e-6, 79: 12.38e-6})
+        self.assertAlmostEqual(gains["GAIN_TAP_0"], 32.2 / 20.36)
+        self.assertAlmostEqual(gains["GAIN_TAP_79"], 12.38 / 20.36)
+
+    def test_gains_rising_with_tap_fail(self):
+        for at_taps in ({0: 12.38e-6, 17: 16.1e-6, 57: 26.0e-6, 79: 32.2e-6},
+                        {0: 32.2e-6, 17: 26.0e-6, 57: 21.0e-6, 79: 12.38e-6}):
+            with self.assertRaises(BenchError):
+                model_bench.trim_gains(20.36e-6, at_taps)
+
+    def test_gains_missing_tap_fail(self):
+        with self.assertRaises(BenchError):
+            model_bench.trim_gains(20.36e-6, {0: 32.2e-6, 79: 12.38e-6})
+
+    def test_whole_deck_steps_trim_in(self):
+        deck, _, _ = model_bench.whole_deck(-42)
+        harness = deck.index("harness.sp")
+        step = deck.index(".param trim_from=0 trim_to=-42 trim_at=252u")
+        self.assertGreater(step, harness)
+
+    def test_whole_deck_code_outside_range_fails(self):
+        with self.assertRaises(BenchError):
+            model_bench.whole_deck(64)
+
+    def test_one_trim_step_only(self):
+        saved = model_bench.SCHEDULE
+        try:
+            model_bench.SCHEDULE = saved + [("trim", 500.0, None)]
+            with self.assertRaises(BenchError):
+                model_bench.trim_step()
         finally:
             model_bench.SCHEDULE = saved
 

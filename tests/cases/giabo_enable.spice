@@ -12,7 +12,7 @@
 .func settling(final, first, second, again)
 + {final*(time < 200u ? 1 + first*exp(-(time - 20u)/tau) : again*(1 + second*exp(-(time - 201u)/tau)))}
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = v(EN) > 0.9 ? settling(final1, first1, second1, again1) : 0
 bp2 VDD IP2 i = v(EN) > 0.9 ? settling(final2, first2, second2, again2) : 0
 bp3 VDD IP3 i = v(EN) > 0.9 ? settling(final3, first3, second3, again3) : 0

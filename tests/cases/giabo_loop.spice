@@ -11,7 +11,7 @@
 * Rs is four strips of 2.1 kOhm carrying icore, a drop of 126 mV at 15 uA.
 .param icore=15u
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 ip1 VDD IP1 {iout1}
 bp2 VDD IP2 i = {iout2}*(time > 1u ? 1 : 1 + {shift})
 ip3 VDD IP3 {iout3}

@@ -10,7 +10,7 @@
 .param rfilter1=10k rcore1=40k rfilter2=20k rdegeneration3=10k rrest3=18k rrest4=5k
 .param rfilter5=12k rdegeneration5=12k rcore6=30k
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 ip1 VDD IP1 {iout1}
 bp2 VDD IP2 i = {iout2}*(time > 1u ? 1 : 1 + {shift})
 ip3 VDD IP3 {iout3}

@@ -19,7 +19,7 @@
 + : time < 215.5u ? kick
 + : final*restart*(1 + tail_kick*exp(-(time - 215.5u)/tau))}
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = output(final1, pd1, kick1, tail_pd1, tail_kick1, before1, restart1)
 bp2 VDD IP2 i = output(final2, pd2, kick2, tail_pd2, tail_kick2, before2, restart2)
 bp3 VDD IP3 i = output(final3, pd3, kick3, tail_pd3, tail_kick3, before3, restart3)

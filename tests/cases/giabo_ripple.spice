@@ -5,7 +5,7 @@
 .param iout1=20.1u iout2=20.3u iout3=19.8u iout4=20.5u iout5=19.6u iout6=20.9u
 .param tail3=0 tau=10u
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 ip1 VDD IP1 {iout1}
 ip2 VDD IP2 {iout2}
 bp3 VDD IP3 i = {iout3}*(1 + {tail3}*exp(-time/{tau}))

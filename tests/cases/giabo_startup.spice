@@ -5,7 +5,7 @@
 .param tail1=0.3 tail2=-0.5 tail3=0.7 tail4=-0.9 tail5=1.1 tail6=-1.3
 .param tau=30u
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = {final1}*(1 + {tail1}*exp(-time/{tau}))
 bp2 VDD IP2 i = {final2}*(1 + {tail2}*exp(-time/{tau}))
 bp3 VDD IP3 i = {final3}*(1 + {tail3}*exp(-time/{tau}))

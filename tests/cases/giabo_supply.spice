@@ -9,7 +9,7 @@
 .param low5=21.1u mid5=19.8u high5=20.3u
 .param low6=20.6u mid6=20.1u high6=19.9u
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = pwl(v(VDD), 1.62, {low1}, 1.8, {mid1}, 1.98, {high1})
 bp2 VDD IP2 i = pwl(v(VDD), 1.62, {low2}, 1.8, {mid2}, 1.98, {high2})
 bp3 VDD IP3 i = pwl(v(VDD), 1.62, {low3}, 1.8, {mid3}, 1.98, {high3})

@@ -21,7 +21,7 @@
 + + excursion(5, size) - excursion(6, size) + excursion(7, size))}
 .func selected(k) {u(time - edge(k)) - u(time - edge(k + 1))}
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = disturbed(final1, size1, stop1)
 bp2 VDD IP2 i = disturbed(final2, size2, stop2)
 bp3 VDD IP3 i = disturbed(final3, size3, stop3)

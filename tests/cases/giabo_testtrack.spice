@@ -20,7 +20,7 @@
 .func running(start, stop) {(time >= start)*(time < stop)}
 .func replica(code, k, final, track, flip, start, stop) {chosen(code, k)*running(start, stop)*flip*final*(1 + track)}
 
-.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+.subckt giabo_open VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
 bp1 VDD IP1 i = v(on)*running({start1}, {stop1})*{final1}
 bp2 VDD IP2 i = v(on)*running({start2}, {stop2})*{final2}
 bp3 VDD IP3 i = v(on)*running({start3}, {stop3})*{final3}

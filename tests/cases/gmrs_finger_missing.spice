@@ -14,11 +14,13 @@ X17 net_4_65 net_6_54 VDD sky130_fd_pr__res_high_po_1p41 l=8
 X20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.29 as=1.16 ps=8.29 w=8 l=2
 X31 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.29 as=2.32 ps=16.58 w=8 l=2
 X40 s1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=30
-X43 VDD net_2_76 VDD sky130_fd_pr__res_high_po_1p41 l=8
+X43 net_9_12 net_2_76 VDD sky130_fd_pr__res_high_po_1p41 l=8
 X60 net_2_76 net_4_65 VDD sky130_fd_pr__res_high_po_1p41 l=8
 X73 net_6_54 ns VDD sky130_fd_pr__res_high_po_1p41 l=16
 X74 ns net_6_54 VDD sky130_fd_pr__res_high_po_1p41 l=16
 X86 VDD VGP VGP VDD sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=1.16 ps=8.29 w=8 l=2
+X91 net_9_12 TC_B5 net_8_3 VDD sky130_fd_pr__pfet_01v8 ad=4.64 pd=33.2 as=4.64 ps=33.2 w=16 l=0.15
+X92 net_8_3 TR_B4 VDD VDD sky130_fd_pr__pfet_01v8 ad=4.64 pd=33.2 as=4.64 ps=33.2 w=16 l=0.15
 X90 sense VGP ss VDDS sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=2
 C0 ns VSS 1.2f
 .ends giabo_core

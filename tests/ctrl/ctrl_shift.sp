@@ -1,4 +1,4 @@
-* giabo_ctrl shift, load, enable and clear on the gate netlist
+* giabo_ctrl shift, load, trim, enable and clear on the gate netlist
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -12,8 +12,9 @@ VDD vdd 0 {vsupply}
 VSS vss 0 0
 
 * Register
-Xctrl tck tdi tld trst_n en tdo off off_b kick kick_b
-+ tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 vdd vss giabo_ctrl
+Xctrl tck tdi tld trst_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 tdo off off_b kick kick_b
++ tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9
++ tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7 vdd vss giabo_ctrl
 
 * Loads
 Ctdo tdo 0 5f
@@ -27,6 +28,24 @@ Ctsel2 tsel2 0 5f
 Ctsel3 tsel3 0 5f
 Ctsel4 tsel4 0 5f
 Ctsel5 tsel5 0 5f
+Ctr_b0 tr_b0 0 20f
+Ctr_b1 tr_b1 0 20f
+Ctr_b2 tr_b2 0 20f
+Ctr_b3 tr_b3 0 20f
+Ctr_b4 tr_b4 0 20f
+Ctr_b5 tr_b5 0 20f
+Ctr_b6 tr_b6 0 20f
+Ctr_b7 tr_b7 0 20f
+Ctr_b8 tr_b8 0 20f
+Ctr_b9 tr_b9 0 20f
+Ctc_b0 tc_b0 0 20f
+Ctc_b1 tc_b1 0 20f
+Ctc_b2 tc_b2 0 20f
+Ctc_b3 tc_b3 0 20f
+Ctc_b4 tc_b4 0 20f
+Ctc_b5 tc_b5 0 20f
+Ctc_b6 tc_b6 0 20f
+Ctc_b7 tc_b7 0 20f
 
 * Tester drive
 * TCK rises at 2.5 us and every 1 us after; edge n is at 2.5 + n us.
@@ -39,37 +58,67 @@ Ren en_drive en 1k
 
 Vtck tck_drive 0 PWL(0 0 0.5u 0 0.501u {vsupply} 0.999u {vsupply} 1u 0) r=0 td=2u
 
-* Words, bit 4 first: SEL 1 on edges 0-4, PD on 6-10, SEL 3 with KICK on 12-16,
-* SEL 6 on 22-26 and SEL 7 on 28-32; each followed by a load edge.
+* Words of 13 bits, TEN first, each followed by a load edge:
+* edges 0-12  0 0000000 00001  SEL 1
+* edges 14-26 1 0100101 11010  TEN, TRIM 37, KICK, PD, SEL 2
+* edges 28-40 1 0010100 10011  TEN, TRIM 20, KICK, SEL 3
+* edges 48-60 1 1010101 00110  TEN, TRIM -43, SEL 6
+* edges 62-74 0 0000000 00111  SEL 7
 Vtdi tdi_drive 0 PWL(
 + 0 0
-+ 6.1u 0 6.101u {vsupply} 7.1u {vsupply} 7.101u 0
-+ 8.1u 0 8.101u {vsupply} 10.1u {vsupply} 10.101u 0
-+ 11.1u 0 11.101u {vsupply} 12.1u {vsupply} 12.101u 0
 + 14.1u 0 14.101u {vsupply} 15.1u {vsupply} 15.101u 0
-+ 17.1u 0 17.101u {vsupply} 19.1u {vsupply} 19.101u 0
-+ 26.1u 0 26.101u {vsupply} 28.1u {vsupply} 28.101u 0
-+ 32.1u 0 32.101u {vsupply} 35.1u {vsupply} 35.101u 0)
++ 16.1u 0 16.101u {vsupply} 17.1u {vsupply} 17.101u 0
++ 18.1u 0 18.101u {vsupply} 19.1u {vsupply} 19.101u 0
++ 21.1u 0 21.101u {vsupply} 22.1u {vsupply} 22.101u 0
++ 23.1u 0 23.101u {vsupply} 26.1u {vsupply} 26.101u 0
++ 27.1u 0 27.101u {vsupply} 28.1u {vsupply} 28.101u 0
++ 30.1u 0 30.101u {vsupply} 31.1u {vsupply} 31.101u 0
++ 33.1u 0 33.101u {vsupply} 34.1u {vsupply} 34.101u 0
++ 35.1u 0 35.101u {vsupply} 36.1u {vsupply} 36.101u 0
++ 38.1u 0 38.101u {vsupply} 39.1u {vsupply} 39.101u 0
++ 41.1u 0 41.101u {vsupply} 43.1u {vsupply} 43.101u 0
++ 50.1u 0 50.101u {vsupply} 52.1u {vsupply} 52.101u 0
++ 53.1u 0 53.101u {vsupply} 54.1u {vsupply} 54.101u 0
++ 55.1u 0 55.101u {vsupply} 56.1u {vsupply} 56.101u 0
++ 57.1u 0 57.101u {vsupply} 58.1u {vsupply} 58.101u 0
++ 60.1u 0 60.101u {vsupply} 62.1u {vsupply} 62.101u 0
++ 74.1u 0 74.101u {vsupply} 77.1u {vsupply} 77.101u 0)
 
 Vtld tld_drive 0 PWL(
 + 0 0
-+ 7.1u 0 7.101u {vsupply} 8.1u {vsupply} 8.101u 0
-+ 13.1u 0 13.101u {vsupply} 14.1u {vsupply} 14.101u 0
-+ 19.1u 0 19.101u {vsupply} 20.1u {vsupply} 20.101u 0
++ 15.1u 0 15.101u {vsupply} 16.1u {vsupply} 16.101u 0
 + 29.1u 0 29.101u {vsupply} 30.1u {vsupply} 30.101u 0
-+ 35.1u 0 35.101u {vsupply} 36.1u {vsupply} 36.101u 0)
++ 43.1u 0 43.101u {vsupply} 44.1u {vsupply} 44.101u 0
++ 63.1u 0 63.101u {vsupply} 64.1u {vsupply} 64.101u 0
++ 77.1u 0 77.101u {vsupply} 78.1u {vsupply} 78.101u 0)
 
 * Clear from power-up with no clock, and again with the clock running
 Vtrst_n trst_n_drive 0 PWL(
 + 0 0
 + 2u 0 2.001u {vsupply}
-+ 22.6u {vsupply} 22.601u 0 23.6u 0 23.601u {vsupply})
++ 46.6u {vsupply} 46.601u 0 47.6u 0 47.601u {vsupply})
 
 Ven en_drive 0 PWL(
 + 0 {vsupply}
-+ 20.6u {vsupply} 20.601u 0 21.6u 0 21.601u {vsupply})
++ 44.6u {vsupply} 44.601u 0 45.6u 0 45.601u {vsupply})
 
-.tran 50n 36.5u
+* TRIM_IN: code 0 until 1 us, -42 (1010110) until 48 us, then 37 (0100101)
+Rtrim0 trim0_drive trim0 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim3 trim3_drive trim3 1k
+Rtrim4 trim4_drive trim4 1k
+Rtrim5 trim5_drive trim5 1k
+Rtrim6 trim6_drive trim6 1k
+Vtrim0 trim0_drive 0 PWL(0 0 48u 0 48.001u {vsupply})
+Vtrim1 trim1_drive 0 PWL(0 0 1u 0 1.001u {vsupply} 48u {vsupply} 48.001u 0)
+Vtrim2 trim2_drive 0 PWL(0 0 1u 0 1.001u {vsupply})
+Vtrim3 trim3_drive 0 0
+Vtrim4 trim4_drive 0 PWL(0 0 1u 0 1.001u {vsupply} 48u {vsupply} 48.001u 0)
+Vtrim5 trim5_drive 0 PWL(0 0 48u 0 48.001u {vsupply})
+Vtrim6 trim6_drive 0 PWL(0 0 1u 0 1.001u {vsupply} 48u {vsupply} 48.001u 0)
+
+.tran 50n 78.5u
 
 .control
 set num_threads=1
@@ -83,10 +132,10 @@ let checks = 0
 * A failed meas leaves the starting value in level, and we pick that value so
 * the node reads as wrong instead of keeping the previous reading.
 
-* reset_no_clock
-set at = 1.9u
+* trim_in_untrimmed
+set at = 0.9u
 let bad = 0
-foreach node off_b kick_b
+foreach node off_b kick_b tr_b0 tr_b1 tr_b2 tr_b3 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b6 tc_b7
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -94,7 +143,7 @@ foreach node off_b kick_b
     let bad = bad + 1
   end
 end
-foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
+foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b4 tc_b5
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -103,7 +152,34 @@ foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check reset_no_clock: pass (TRST_N low, no clock: SEL 0, PD 0, KICK 0)"
+  echo "check trim_in_untrimmed: pass (TRST_N low, TRIM_IN 0: tap 37, so tr_b4 and tc_b5 low)"
+else
+  echo "check trim_in_untrimmed: fail"
+  let failed = failed + 1
+end
+let checks = checks + 1
+
+* reset_no_clock
+set at = 1.9u
+let bad = 0
+foreach node off_b kick_b tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6
+  let level = -1
+  meas tran level find v($node) at=$at
+  if level lt vhigh
+    echo "  $node is $&level V at $at, want high"
+    let bad = bad + 1
+  end
+end
+foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b9 tc_b7
+  let level = 99
+  meas tran level find v($node) at=$at
+  if level gt vlow
+    echo "  $node is $&level V at $at, want low"
+    let bad = bad + 1
+  end
+end
+if bad eq 0
+  echo "check reset_no_clock: pass (TRST_N low, no clock, TRIM_IN -42: SEL 0, PD 0, KICK 0, tap 79)"
 else
   echo "check reset_no_clock: fail"
   let failed = failed + 1
@@ -111,9 +187,9 @@ end
 let checks = checks + 1
 
 * sel1_load
-set at = 8.4u
+set at = 16.4u
 let bad = 0
-foreach node tsel0 off_b kick_b
+foreach node off_b kick_b tsel0 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -121,7 +197,7 @@ foreach node tsel0 off_b kick_b
     let bad = bad + 1
   end
 end
-foreach node off kick tsel1 tsel2 tsel3 tsel4 tsel5
+foreach node tdo off kick tsel1 tsel2 tsel3 tsel4 tsel5 tr_b9 tc_b7
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -130,17 +206,17 @@ foreach node off kick tsel1 tsel2 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check sel1_load: pass (00001 loaded: tsel0 high, other tsel and off low)"
+  echo "check sel1_load: pass (SEL 1 loaded with TEN 0: tsel0 high, tap 79 from TRIM_IN)"
 else
   echo "check sel1_load: fail"
   let failed = failed + 1
 end
 let checks = checks + 1
 
-* pd_off
-set at = 14.4u
+* pd_override
+set at = 30.4u
 let bad = 0
-foreach node off kick_b tdo
+foreach node tdo off kick_b tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -148,7 +224,7 @@ foreach node off kick_b tdo
     let bad = bad + 1
   end
 end
-foreach node off_b kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
+foreach node off_b kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b0 tc_b0
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -157,17 +233,17 @@ foreach node off_b kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check pd_off: pass (11010 loaded: off high, off_b, kick and every tsel low)"
+  echo "check pd_override: pass (PD, KICK and TEN with TRIM 37 loaded: off high, every tsel low, tap 0)"
 else
-  echo "check pd_off: fail"
+  echo "check pd_override: fail"
   let failed = failed + 1
 end
 let checks = checks + 1
 
 * sel3_kick
-set at = 20.4u
+set at = 44.4u
 let bad = 0
-foreach node tsel2 kick off_b tdo
+foreach node tdo off_b kick tsel2 tr_b0 tr_b1 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b0 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -175,7 +251,7 @@ foreach node tsel2 kick off_b tdo
     let bad = bad + 1
   end
 end
-foreach node off kick_b tsel0 tsel1 tsel3 tsel4 tsel5
+foreach node off kick_b tsel0 tsel1 tsel3 tsel4 tsel5 tr_b2 tc_b1
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -184,7 +260,7 @@ foreach node off kick_b tsel0 tsel1 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check sel3_kick: pass (10011 loaded: tsel2 and kick high, TDO kept on the load edge)"
+  echo "check sel3_kick: pass (SEL 3, KICK and TEN with TRIM 20 loaded: tap 17, TDO kept on the load edge)"
 else
   echo "check sel3_kick: fail"
   let failed = failed + 1
@@ -192,9 +268,9 @@ end
 let checks = checks + 1
 
 * en_low
-set at = 21.4u
+set at = 45.4u
 let bad = 0
-foreach node off kick_b
+foreach node off kick_b tr_b0 tr_b1 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b0 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -202,7 +278,7 @@ foreach node off kick_b
     let bad = bad + 1
   end
 end
-foreach node off_b kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
+foreach node tdo off_b kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b2 tc_b1
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -211,7 +287,7 @@ foreach node off_b kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check en_low: pass (EN low over PD 0: off high, kick and every tsel low)"
+  echo "check en_low: pass (EN low over PD 0: off high, kick and every tsel low, tap 17 kept)"
 else
   echo "check en_low: fail"
   let failed = failed + 1
@@ -219,9 +295,9 @@ end
 let checks = checks + 1
 
 * en_high
-set at = 22.4u
+set at = 46.4u
 let bad = 0
-foreach node tsel2 kick off_b
+foreach node off_b kick tsel2 tr_b0 tr_b1 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b0 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -229,7 +305,7 @@ foreach node tsel2 kick off_b
     let bad = bad + 1
   end
 end
-foreach node off kick_b tsel0 tsel1 tsel3 tsel4 tsel5
+foreach node tdo off kick_b tsel0 tsel1 tsel3 tsel4 tsel5 tr_b2 tc_b1
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -246,9 +322,9 @@ end
 let checks = checks + 1
 
 * trst_clear
-set at = 23.4u
+set at = 47.4u
 let bad = 0
-foreach node off_b kick_b
+foreach node off_b kick_b tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -256,7 +332,7 @@ foreach node off_b kick_b
     let bad = bad + 1
   end
 end
-foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
+foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b9 tc_b7
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -265,17 +341,17 @@ foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check trst_clear: pass (TRST_N low with TCK running: SEL 0, PD 0, KICK 0)"
+  echo "check trst_clear: pass (TRST_N low with TCK running: SEL 0, PD 0, KICK 0, TEN 0, tap 79 from TRIM_IN)"
 else
   echo "check trst_clear: fail"
   let failed = failed + 1
 end
 let checks = checks + 1
 
-* sel6_load
-set at = 30.4u
+* trim_in_step
+set at = 49.4u
 let bad = 0
-foreach node tsel5 off_b kick_b
+foreach node off_b kick_b tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -283,7 +359,7 @@ foreach node tsel5 off_b kick_b
     let bad = bad + 1
   end
 end
-foreach node off kick tsel0 tsel1 tsel2 tsel3 tsel4
+foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b0 tc_b0
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -292,17 +368,17 @@ foreach node off kick tsel0 tsel1 tsel2 tsel3 tsel4
   end
 end
 if bad eq 0
-  echo "check sel6_load: pass (00110 loaded: tsel5 high, other tsel low)"
+  echo "check trim_in_step: pass (TRIM_IN steps to 37 with TEN clear: tap 0)"
 else
-  echo "check sel6_load: fail"
+  echo "check trim_in_step: fail"
   let failed = failed + 1
 end
 let checks = checks + 1
 
-* sel7_none
-set at = 36.4u
+* sel6_override
+set at = 64.4u
 let bad = 0
-foreach node off_b kick_b
+foreach node tdo off_b kick_b tsel5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tc_b0 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6
   let level = -1
   meas tran level find v($node) at=$at
   if level lt vhigh
@@ -310,7 +386,7 @@ foreach node off_b kick_b
     let bad = bad + 1
   end
 end
-foreach node off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
+foreach node off kick tsel0 tsel1 tsel2 tsel3 tsel4 tr_b9 tc_b7
   let level = 99
   meas tran level find v($node) at=$at
   if level gt vlow
@@ -319,9 +395,36 @@ foreach node off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5
   end
 end
 if bad eq 0
-  echo "check sel7_none: pass (00111 loaded: every tsel low)"
+  echo "check sel6_override: pass (SEL 6 and TEN with TRIM -43 loaded: the end tap 79 over TRIM_IN)"
 else
-  echo "check sel7_none: fail"
+  echo "check sel6_override: fail"
+  let failed = failed + 1
+end
+let checks = checks + 1
+
+* sel7_release
+set at = 78.4u
+let bad = 0
+foreach node off_b kick_b tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 tr_b6 tr_b7 tr_b8 tr_b9 tc_b1 tc_b2 tc_b3 tc_b4 tc_b5 tc_b6 tc_b7
+  let level = -1
+  meas tran level find v($node) at=$at
+  if level lt vhigh
+    echo "  $node is $&level V at $at, want high"
+    let bad = bad + 1
+  end
+end
+foreach node tdo off kick tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tr_b0 tc_b0
+  let level = 99
+  meas tran level find v($node) at=$at
+  if level gt vlow
+    echo "  $node is $&level V at $at, want low"
+    let bad = bad + 1
+  end
+end
+if bad eq 0
+  echo "check sel7_release: pass (SEL 7 with TEN clear loaded: every tsel low, tap 0 from TRIM_IN again)"
+else
+  echo "check sel7_release: fail"
   let failed = failed + 1
 end
 let checks = checks + 1

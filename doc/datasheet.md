@@ -1,6 +1,6 @@
 # Giabo datasheet
 
-Giabo is a constant-gm bias generator for the PLLs and clock buffers of an accelerator die, on SKY130 (sky130A, 1.8 V devices). A self-biased beta multiplier with K = 4 sets a core current whose transconductance tracks 1/Rs, where Rs is a res_high_po resistor at the source of the wide PMOS in its own n-well. A cascoded PMOS mirror bank behind an RC filter sources four 20 uA outputs (IP1 to IP4), and a cascoded, degenerated NMOS mirror fed from the bank's unfiltered gate sinks two more (IN1, IN2). Each output sees exactly one filter pole, at 15 to 22 kHz over the corners. A start-up branch on its own supply port starts the loop from zero supply and then draws about 0.15 uA. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of the sourced or of the sunk outputs to the test pin ITEST, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up. No trim is applied.
+Giabo is a constant-gm bias generator for the PLLs and clock buffers of an accelerator die, on SKY130 (sky130A, 1.8 V devices). A self-biased beta multiplier with K = 4 sets a core current whose transconductance tracks 1/Rs, where Rs is a res_high_po resistor at the source of the wide PMOS in its own n-well. A cascoded PMOS mirror bank behind an RC filter sources four 20 uA outputs (IP1 to IP4), and a cascoded, degenerated NMOS mirror fed from the bank's unfiltered gate sinks two more (IN1, IN2). Each output sees exactly one filter pole, at 15 to 22 kHz over the corners. A start-up branch on its own supply port starts the loop from zero supply and then draws about 0.15 uA. Rs is a fixed part and 79 trim segments with a tap selector, so the absolute current is trimmed to 20 uA per die through a signed 7-bit code, from the static input TRIM_IN in the application or from the serial register in test. A 13-bit serial register, loaded by a production tester, also steers a 1:1 replica of the sourced or of the sunk outputs to the test pin ITEST, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
 
 Figures in this datasheet come from these runs:
 
@@ -23,10 +23,11 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and ca
 | VDD, VSS | supply | 1.62 to 1.98 V, junction -20 to 110 C |
 | EN | input | block enabled when high; low turns every branch off |
 | TCK | input | test clock; the register acts on its rising edge |
-| TDI | input | serial data, bit 4 of a word first |
+| TDI | input | serial data, bit 12 of a word first |
 | TLD | input | high at a rising TCK edge loads the control register instead of shifting |
 | TRST_N | input | asynchronous clear of both registers, active low; tied low in the application |
-| TDO | output | bit 4 of the shift register, for chain tests |
+| TDO | output | bit 12 of the shift register, for chain tests |
+| TRIM_IN[6:0] | input | static trim code, two's complement, from the die's fuses or a configuration register; used while TEN is clear |
 | IP1 to IP4 | output | 20 uA sourced into a next stage near 0.7 V |
 | IN1, IN2 | output | 20 uA sunk from a next stage near 0.7 V |
 | ITEST | output | replica of the selected output; high impedance when none is selected |
@@ -40,8 +41,10 @@ The outputs are specified into a next stage held at 0.7 V. The benches load each
 | 2:0 | SEL | 0 | 1 to 4 select IP1 to IP4, 5 and 6 select IN1 and IN2, 0 and 7 select nothing |
 | 3 | PD | 0 | turns the whole block off for the quiescent-current test, ITEST included |
 | 4 | KICK | 0 | holds the core loop at zero current; on release the start-up restarts it |
+| 11:5 | TRIM | 0 | trim code, two's complement, used in place of TRIM_IN while TEN is set |
+| 12 | TEN | 0 | selects TRIM over TRIM_IN |
 
-Each rising TCK edge with TLD low shifts TDI into the shift register, so five edges place a word, bit 4 first. A sixth rising edge with TLD high copies the shift register into the control register and does not shift. To select IN1 (SEL = 5), for example, the tester sends 0, 0, 1, 0, 1 and then raises TLD for one more edge. TRST_N must be high for a word to load, and TRST_N low clears both registers at once. EN and PD act without a clock, so with TRST_N tied low the block starts from EN alone.
+Each rising TCK edge with TLD low shifts TDI into the shift register, so thirteen edges place a word, bit 12 first. A fourteenth rising edge with TLD high copies the shift register into the control register and does not shift. To select IN1 (SEL = 5) with the trim left to TRIM_IN, for example, the tester sends eight zeros, then 0, 0, 1, 0, 1, and raises TLD for one more edge. TRST_N must be high for a word to load, and TRST_N low clears both registers at once, so with TRST_N tied low in the application TEN is clear and TRIM_IN sets the trim. EN, PD and the trim code act without a clock, so the block starts from EN and TRIM_IN alone.
 
 The register was placed and routed through the kit's stock OpenROAD flow (sky130_fd_sc_hd, 60 x 60 um die) and timed with its routed parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. These are the worst of the kit's 1.60 V and 1.95 V views here: the flow script run by hand with the 100 C views gave 6.16 ns of setup slack and 0.264 ns of hold slack.
 
@@ -62,7 +65,7 @@ EN and TRST_N reach the analog controls within 10 ns at both corners. The analog
 
 ### Bias lines
 
-The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at about twice the output mirrors' current density. vcs, an NMOS diode, biases the sink's cascodes, whose drains sit at the 0.7 V pins, and vcn sits a resistor step above it for the core's and the bank's NMOS cascodes. The core's wide PMOS has a cascode line of its own, vcq, from a standard-VT diode. Every PMOS cascode on vpr and vpf, the sink's feed cascode included, is the same 12/0.5 um finger, so every mirror on those gates sits at one drain voltage. Every conducting mirror and cascode keeps at least 53 mV of VDS - VDSAT at the three corners and at five crossings of the specification's ranges (`make oppoints`, schematic). The tightest is the sink's feed cascode at ff, 110 C and 1.62 V with low R and C.
+The cascode lines come from diodes that track the devices they bias. vcp, for the bank's cascodes and the sink's feed cascode, is an LVT diode at about 1.5 times the output mirrors' current density (1.44 to 1.49 over the corners, giabo_core and giabo_cbias alone at the untrimmed code, schematic). vcs, an NMOS diode, biases the sink's cascodes, whose drains sit at the 0.7 V pins, and vcn sits a resistor step above it for the core's and the bank's NMOS cascodes. The core's wide PMOS has a cascode line of its own, vcq, from a standard-VT diode. Every PMOS cascode on vpr and vpf, the sink's feed cascode included, is the same 12/0.5 um finger, so every mirror on those gates sits at one drain voltage. Every conducting mirror and cascode keeps at least 53 mV of VDS - VDSAT at the three corners and at five crossings of the specification's ranges (`make oppoints`, schematic). The tightest is the sink's feed cascode at ff, 110 C and 1.62 V with low R and C.
 
 ### Start-up
 
@@ -120,6 +123,53 @@ Because there is only one replica a side, SEL 1 to 4 all put the sourced replica
 | drains of IP3's output cascode open | 0.000 uA | 14.052 uA |
 
 Both rows come from the open cascode run. The open case is a copy of the good die's deck with the four fingers' drains moved from IP3 to an unconnected node in the extracted bank. Both are averages over the last 5 us of the SEL = 3 dwell. The open case needed two added measures for them, because the bench prints no figure once an output is dead. Always-on replicas for every output would catch this case, but the four extra replicas would draw another 80 uA and break the supply-current limit.
+
+## Trim
+
+Untrimmed, the constant-gm current follows mobility and the sheet resistance of res_high_po, so the outputs run from about 14 uA at slow_cold to about 30 uA at fast_hot. Rs is therefore a fixed part of twelve 5.73 um strips and 79 trim segments in one evenly spaced strip array, and a tap selector joins one of its 80 taps to VDD. Each segment is two strips in parallel, sized so that a tap adds 0.9 % of the Rs below it, which is about 1.2 % of the output because the core runs in moderate inversion (current as Rs to about the -1.35). A short strip's own head resistance would make a single-strip segment about twice that at the low-Rs end.
+
+Each tap reaches VDD through a row switch and a column switch in series, and the logic turns on exactly one row and one column, so exactly one tap conducts at every code. The switch pair adds about 0.4 kOhm, which follows the supply and temperature through its gate drive (gate at VSS, channel near VDD). The unit PMOS has an identical, always-on pair in its source, so both branches of the loop drop the same resistance and the loop sees only the strips between. gm times Rs, counting the strips and the switch pair in the current path, stays within 1 % of its untrimmed value at both ends of the range.
+
+### Code
+
+The trim code is a signed 7-bit offset from the untrimmed tap (two's complement). Code 0 selects tap 37, each code up selects one tap lower, so the current rises with the code, and the range is -42 to +37. Codes beyond the range hold the end taps. A cleared register and an unfused TRIM_IN of all zeros both give code 0, at which every row of the specification is judged.
+
+| Source of the code | When |
+|---|---|
+| TRIM_IN[6:0], from the die's fuses or a configuration register | TEN clear, which includes TRST_N low as in the application |
+| TRIM in the test register | TEN set, in test |
+
+TRIM_IN is decoded without a clock and may change at any time, including after the block has started, as fuse data usually arrive. A change is not treated as a start: the core moves at once and the outputs follow through their filters. After TRIM_IN steps from 0 to either end of the range, every output is within 1 % of its final value 50 us later. A die may also power up with its fused code, and the start-up rows hold with TRIM_IN at either end.
+
+### Production trim
+
+The tester holds ITEST at 0.7 V, sets SEL = 1 (the sourced replica) and searches the code by successive approximation on ITEST against 20 uA, then compares the two neighbouring codes and keeps the nearer. Each word is {TEN = 1, TRIM, KICK = 0, PD = 0, SEL = 001}, 13 bits sent MSB first and loaded with one more edge with TLD high. Code +5, for example, is sent as 1, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0, 0, 1. Code -35 is 1011101 in the TRIM field.
+
+| Step | Code tried | Kept if ITEST is at most 20 uA |
+|---|---|---|
+| 1 | 0 | set the sign: search 0 to +63, else -64 to -1 |
+| 2 to 7 | the code so far plus 32, 16, 8, 4, 2, 1 | the bit |
+| 8 | the code found and the next code up | the one nearer 20 uA |
+
+ITEST is read 40 us after each load, because the filters take 7 to 10.5 us a time constant and a first step of 32 codes moves the current by about 45 %. At a TCK of 20 MHz a word takes 0.7 us, so a search of nine loads takes about 0.4 ms. The code found is then written to the fuses, and TRIM_IN takes over once TRST_N is low.
+
+### Trimmed accuracy
+
+| Corner | Code found | Searches | Worst output against 20 uA | Change from 1.62 to 1.98 V at that code | Steps to the nearer end |
+|---|---|---|---|---|---|
+| tt | 0 | 7 | 0.125 % | 0.15 % | 37 |
+| slow_cold | +30 | 7 | 0.41 % | 0.11 % | 7 |
+| fast_hot | -35 | 7 | 0.44 % | 0.14 % | 7 |
+| sf, -20 C, 1.62 V, high R and C | +33 | 7 | 0.53 % | 0.01 % | 4 |
+| fs, 110 C, 1.98 V, low R and C | -37 | 7 | 0.03 % | 0.13 % | 5 |
+
+The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
+
+Under mismatch the trimmed error of an output adds its ratio to the sourced replica on ITEST, which the search trims, to the quantisation. The testtrack bench holds ITEST within 1.03 % of IP1 and IN1 over 30 samples at tt, and the worst pair of outputs has a sigma of 0.43 % (sign-off run of the revision before the trim).
+
+### Output against temperature after a trim at 27 C
+
+A constant-gm current keeps its temperature slope after the trim, which sets only its value at the temperature of the search. At tt the search keeps code 0, and the outputs then read 17.42 uA at -20 C, 19.97 uA at 27 C and 22.80 uA at 110 C (gmrs bench at tt over temperature, core and bank extracted). A part trimmed at 27 C and run at ss, -20 C, 1.62 V reads about 12.8 % low, and one at ff, 110 C, 1.98 V about 15.6 % high (schematic, tap found at 27 C and 1.8 V carried to the corner).
 
 ## Electrical characteristics
 

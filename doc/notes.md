@@ -108,3 +108,18 @@ Scratch copies of the tt run, with chosen capacitors of the extracted netlist re
 
 ## The first supply-rejection deck read no settled value
 Its operating-point check compared each output with `{$liveplot}.settled$&k` inside an `if` condition, and ngspice's `if` does not resolve a vector of another plot there, so every run printed "not available" and no figure. The ratio is now computed with `let` first and the `if` tests that vector, as the noise bench does.
+
+## One strip a trim segment was too coarse at the low-Rs end
+The trim's step must stay under 1.5 % of the output at every code, and the core's current goes as Rs to about the -1.3 to -1.45 (core runs of giabo_core and giabo_cbias at Rs from 0.5 to 2 times nominal, schematic, five corners). That allows about 1 % of Rs a step, some 75 Ohm where a slow part is trimmed up. A res_high_po strip has about 221 Ohm of head resistance at 1.41 um and 59 Ohm at 5.73 um, so even a short 5.73 um strip (101 Ohm at 0.5 um) gave steps near 1.8 % there. Each segment is now two 5.73 um strips in parallel, from 1.03 to 3.37 um long, so that every tap adds 0.9 % of the Rs below it. coresteps on giabo_core alone reads steps of 1.16 to 1.27 % at tt (schematic).
+
+## Words loaded on the running block shifted twice
+The first trim search loaded each word by altering the TDI, TCK and TLD waveforms of a stopped transient and resuming it. Every word after the first loaded one bit late (SEL = 3 where 1 was sent, and TEN clear), while the same word laid out from the start of a run loaded correctly (a copy of the ctrl's gate netlist alone, tt). ngspice sets its time-step breakpoints from a waveform when the run starts, so after the alteration it stepped straight over the TCK edges and the flops saw one of them twice. TCK and TLD are now laid out for every load slot from the start, and only TDI is altered, which settles 24 ns before each clock edge.
+
+## KLU stopped the start from 0 V
+With `.options klu` the whole circuit's start from 0 V stopped at 0.81 us with "timestep too small" (startup bench at tt), and the main bench with its two copies had run for over 25 minutes against 12 with the default solver before it was stopped. The default solver is kept.
+
+## The trim's logic made every whole-circuit run several times slower
+The serial register grew from 10 to 26 flops and the tap decoder was added, so the gate netlist went from 499 to 1556 transistors, and the core gained 162 switches and 170 strips. A 10 us start of one copy of the whole circuit then took 110 s of analysis against 21 s (tt, scratch decks of the two revisions), with the same number of time points and Newton iterations, so each iteration costs about five times as much. Most of the logic sits still in these runs, so the trim search and the trimstep, startup, enable, pdkick, testmux, mismatch and testtrack benches set `.options bypass=1`, which skips re-evaluating a device whose voltages have not moved. On the start-up bench at tt it shortened the run about threefold and moved the settling errors by about 0.01 % (0.0054 % and 0.011 % against 0.0045 % and 0.022 %), but on the main bench it halved the coupling charge (0.111 fC against 0.215 fC), so the main, supply, noise and stability benches keep full evaluation.
+
+## The tap switches leaked into Rs at ff and 110 C
+The first tap switches were standard-VT pfet_01v8 of 16/0.15 um. The trim's review found the off switches letting 0.54 to 0.64 uA into the string below the selected tap at ff and fs, 110 C, against a 9.3 uA branch, which raised the loop current by up to 3.4 % at the taps those parts trim to and left 3.3 taps of spare at the top end at fs, 110 C, 1.98 V. Every tap switch and the compensating pair are now pfet_01v8_hvt of the same size (0.11 nA against 24 nA a device at 0.1 V, ff, 110 C), which leaves 5.1 taps of spare there (reviewer's rerun, schematic) and the drawn core DRC and LVS clean.
