@@ -11,21 +11,22 @@ ven en_d 0 pwl(0 0 1u {vdd})
 * TRST_N clears both registers through power-up and is released at 40 us
 vtrst trst_d 0 pwl(0 0 40u 0 40.001u {vdd})
 
-* serial loads every 66 us from 100 us: five shift edges, then a load edge with TLD high
+* serial loads every 66 us from 92 us: thirteen shift edges, then a load edge with TLD high
 * The TLD edge of load k is at 105.5 us + (k - 1) 66 us, and the dwell after it is 60 us.
 * The first load waits 100 us, because at slow_cold the sunk outputs are still settling by about
 * 0.1 % at 65 us.
-vtck tck_d 0 pwl(0 0 100u 0
-+ 100.5u 0 100.501u {vdd} 101u {vdd} 101.001u 0
-+ 101.5u 0 101.501u {vdd} 102u {vdd} 102.001u 0
-+ 102.5u 0 102.501u {vdd} 103u {vdd} 103.001u 0
-+ 103.5u 0 103.501u {vdd} 104u {vdd} 104.001u 0
-+ 104.5u 0 104.501u {vdd} 105u {vdd} 105.001u 0
-+ 105.5u 0 105.501u {vdd} 106u {vdd} 106.001u 0
-+ 166u 0) r=100u
-vtld tld_d 0 pwl(0 0 100u 0 105u 0 105.001u {vdd} 106u {vdd} 106.001u 0 166u 0) r=100u
+vtck tck_d 0 pwl(0 0 92u 0
++ 92.5u 0 92.501u {vdd} 93u {vdd} 93.001u 0 93.5u 0 93.501u {vdd} 94u {vdd} 94.001u 0
++ 94.5u 0 94.501u {vdd} 95u {vdd} 95.001u 0 95.5u 0 95.501u {vdd} 96u {vdd} 96.001u 0
++ 96.5u 0 96.501u {vdd} 97u {vdd} 97.001u 0 97.5u 0 97.501u {vdd} 98u {vdd} 98.001u 0
++ 98.5u 0 98.501u {vdd} 99u {vdd} 99.001u 0 99.5u 0 99.501u {vdd} 100u {vdd} 100.001u 0
++ 100.5u 0 100.501u {vdd} 101u {vdd} 101.001u 0 101.5u 0 101.501u {vdd} 102u {vdd} 102.001u 0
++ 102.5u 0 102.501u {vdd} 103u {vdd} 103.001u 0 103.5u 0 103.501u {vdd} 104u {vdd} 104.001u 0
++ 104.5u 0 104.501u {vdd} 105u {vdd} 105.001u 0 105.5u 0 105.501u {vdd} 106u {vdd} 106.001u 0
++ 158u 0) r=92u
+vtld tld_d 0 pwl(0 0 92u 0 105u 0 105.001u {vdd} 106u {vdd} 106.001u 0 158u 0) r=92u
 
-* words {KICK, PD, SEL[2:0]}, bit 4 first: SEL = 1, 2, 3, 4, 5, 6, 0
+* words bit 12 first, eight zeros (TEN and TRIM) and then {KICK, PD, SEL[2:0]}: SEL = 1, 2, 3, 4, 5, 6, 0
 vtdi tdi_d 0 pwl(0 0
 + 104u 0 104.001u {vdd} 105u {vdd} 105.001u 0
 + 169u 0 169.001u {vdd} 170u {vdd} 170.001u 0

@@ -10,25 +10,26 @@ ven en_d 0 pwl(0 0 1u {vdd})
 * TRST_N released at 20 us
 vtrst trst_d 0 pwl(0 0 20u 0 20.001u {vdd})
 
-* two loads, five shift edges and a load edge each, TLD edges at 45.5 us and 105.5 us
-vtck tck_d 0 pwl(0 0 40u 0
-+ 40.5u 0 40.501u {vdd} 41u {vdd} 41.001u 0
-+ 41.5u 0 41.501u {vdd} 42u {vdd} 42.001u 0
-+ 42.5u 0 42.501u {vdd} 43u {vdd} 43.001u 0
-+ 43.5u 0 43.501u {vdd} 44u {vdd} 44.001u 0
-+ 44.5u 0 44.501u {vdd} 45u {vdd} 45.001u 0
-+ 45.5u 0 45.501u {vdd} 46u {vdd} 46.001u 0
-+ 100u 0
-+ 100.5u 0 100.501u {vdd} 101u {vdd} 101.001u 0
-+ 101.5u 0 101.501u {vdd} 102u {vdd} 102.001u 0
-+ 102.5u 0 102.501u {vdd} 103u {vdd} 103.001u 0
-+ 103.5u 0 103.501u {vdd} 104u {vdd} 104.001u 0
-+ 104.5u 0 104.501u {vdd} 105u {vdd} 105.001u 0
-+ 105.5u 0 105.501u {vdd} 106u {vdd} 106.001u 0)
+* two loads, thirteen shift edges and a load edge each, TLD edges at 45.5 us and 105.5 us
+vtck tck_d 0 pwl(0 0 32u 0
++ 32.5u 0 32.501u {vdd} 33u {vdd} 33.001u 0 33.5u 0 33.501u {vdd} 34u {vdd} 34.001u 0
++ 34.5u 0 34.501u {vdd} 35u {vdd} 35.001u 0 35.5u 0 35.501u {vdd} 36u {vdd} 36.001u 0
++ 36.5u 0 36.501u {vdd} 37u {vdd} 37.001u 0 37.5u 0 37.501u {vdd} 38u {vdd} 38.001u 0
++ 38.5u 0 38.501u {vdd} 39u {vdd} 39.001u 0 39.5u 0 39.501u {vdd} 40u {vdd} 40.001u 0
++ 40.5u 0 40.501u {vdd} 41u {vdd} 41.001u 0 41.5u 0 41.501u {vdd} 42u {vdd} 42.001u 0
++ 42.5u 0 42.501u {vdd} 43u {vdd} 43.001u 0 43.5u 0 43.501u {vdd} 44u {vdd} 44.001u 0
++ 44.5u 0 44.501u {vdd} 45u {vdd} 45.001u 0 45.5u 0 45.501u {vdd} 46u {vdd} 46.001u 0
++ 92.5u 0 92.501u {vdd} 93u {vdd} 93.001u 0 93.5u 0 93.501u {vdd} 94u {vdd} 94.001u 0
++ 94.5u 0 94.501u {vdd} 95u {vdd} 95.001u 0 95.5u 0 95.501u {vdd} 96u {vdd} 96.001u 0
++ 96.5u 0 96.501u {vdd} 97u {vdd} 97.001u 0 97.5u 0 97.501u {vdd} 98u {vdd} 98.001u 0
++ 98.5u 0 98.501u {vdd} 99u {vdd} 99.001u 0 99.5u 0 99.501u {vdd} 100u {vdd} 100.001u 0
++ 100.5u 0 100.501u {vdd} 101u {vdd} 101.001u 0 101.5u 0 101.501u {vdd} 102u {vdd} 102.001u 0
++ 102.5u 0 102.501u {vdd} 103u {vdd} 103.001u 0 103.5u 0 103.501u {vdd} 104u {vdd} 104.001u 0
++ 104.5u 0 104.501u {vdd} 105u {vdd} 105.001u 0 105.5u 0 105.501u {vdd} 106u {vdd} 106.001u 0)
 vtld tld_d 0 pwl(0 0 45u 0 45.001u {vdd} 46u {vdd} 46.001u 0
 + 105u 0 105.001u {vdd} 106u {vdd} 106.001u 0)
 
-* words {KICK, PD, SEL[2:0]}, bit 4 first: SEL = 1 (IP1), then SEL = 5 (IN1)
+* words bit 12 first, eight zeros (TEN and TRIM) and then {KICK, PD, SEL[2:0]}: SEL = 1 (IP1), then SEL = 5 (IN1)
 vtdi tdi_d 0 pwl(0 0 44u 0 44.001u {vdd} 45u {vdd} 45.001u 0
 + 102u 0 102.001u {vdd} 103u {vdd} 103.001u 0 104u 0 104.001u {vdd} 105u {vdd} 105.001u 0)
 

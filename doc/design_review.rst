@@ -243,3 +243,88 @@ A reading and runs of the whole circuit with giabo_core and giabo_bank extracted
      - The sink's feed cascode is the same device as the bank's, and vcp's diode sets one drain voltage for all of them.
      - output_spread and output_spread_hot_lowv
      - output_spread 0.125 % (fast_hot), output_spread_hot_lowv 0.172 %, and every conducting mirror and cascode keeps at least 53 mV (``make oppoints``).
+
+The trim was reviewed before the core was drawn again, by a reviewer who had no part in it and read only the specification, the plan and the netlists (core with its tap array, top level, cascode bias, bank, sink, test mux and logic). The reviewer worked each case with scratch simulations of the schematics (giabo_core with giabo_cbias, and the whole circuit where outputs are quoted). Rows T1 to T10 are its findings, with the fix and the run that now covers each one. D8 and D9 come from the review of the drawn bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - T1
+     - The off tap switches (pfet_01v8, 16/0.15 um) leak 0.54 to 0.64 uA into the string below the selected tap at ff and fs, 110 C, against a 9.3 uA branch. That raised the loop current by 2.7 to 3.4 % at the taps these parts trim to, took about 1.8 taps of top-end spare at fs, 110 C, 1.98 V (3.3 left), and adds an error that moves steeply with temperature.
+     - thin margin on the range
+     - Every tap switch and the compensating pair are pfet_01v8_hvt of the same size: 0.11 nA against 24 nA a device at 0.1 V, ff, 110 C, for 212 against 174 Ohm of on-resistance.
+     - Reviewer's rerun with high-VT switches; coresteps and the trim search at the three corners
+     - Leakage into the string 24 nA at fast_hot and 16 nA at fs, 110 C; 20 uA then falls at tap 69.7 and 73.9, leaving 9.3 and 5.1 taps of spare at the top end.
+   * - T2
+     - The trimmed-error row holds only where the search runs. A part trimmed at 27 C and 1.8 V and then run at its corner keeps the constant-gm temperature slope: -12.8 % at ss, -20 C, 1.62 V and +15.6 % at ff, 110 C, 1.98 V (the same tap carried from the trim to the corner).
+     - doubtful budget
+     - None in the circuit, because a constant-gm current follows mobility by design and the trim sets its absolute value at one temperature. The trim rows are taken at the corner where the search runs, and the datasheet gives the output against temperature after a trim at 27 C.
+     - gmrs at tt over -20, 27 and 110 C at the untrimmed code, which the search keeps at tt
+     - 17.42, 19.97 and 22.80 uA at -20, 27 and 110 C (core and bank extracted).
+   * - T3
+     - At sf, -20 C, 1.62 V with high R and C, ITEST crosses 20 uA at tap 3.2, so 3.2 steps are left at the low end against 2. The wiring from each tap to its switch adds to Rs uncompensated, about 0.13 % of current for 10 Ohm.
+     - thin margin on the range
+     - None yet. The drawn tap array was checked against this corner.
+     - trim search at sf_cold of the crossings configuration, core and bank extracted
+     - See "Corners, crossings and operating points".
+   * - T4
+     - A search run most significant bit first on the raw two's-complement field never reaches positive codes, and a part beyond the range ends on code 63 or -64 with nothing to flag it.
+     - doubtful, read from the plan
+     - The search runs on the code plus 64 (offset binary). The row trim_range_margin reads the distance of the code found to the nearer end of -42 to 37, which is negative beyond the range, and must be at least two steps.
+     - trim search unit tests (a part beyond the range ends on the plateau with a negative margin); trim_range_margin
+     - Codes 0, +30 and -35 at tt, slow_cold and fast_hot, each at least 7 steps from an end (schematic runs).
+   * - T5
+     - The switch pair has 350 to 513 Ohm, not the 100 Ohm of the plan. Since xpu's source sits I Ron below VDD, every device driven from VGP gets 4 to 5 mV more gate drive, so the cascode bias's xpm carries 5.6 % more than a half copy of the core PMOS.
+     - remark
+     - The datasheet gives about 0.4 kOhm, and gm Rs is taken with the switch in the current path. The start-up, supply-detect and supply benches were run again with the pair in place.
+     - gmrs, startup, supply
+     - gm Rs 1.1486 at tt (untrimmed, extracted), and within 1 % of it at both ends of the range.
+   * - T6
+     - Trimmed up at sf, -20 C, 1.62 V (tap 3), the sink mirror keeps 57 to 60 mV of VDS - VDSAT.
+     - thin margin
+     - None. It meets the 50 mV rule.
+     - ``make oppoints`` at the code found at slow_cold and at sf_cold
+     - See "Corners, crossings and operating points".
+   * - T7
+     - At fs, 110 C, 1.62 V, outside the crossings, xcbias.xpm (-38 mV), xsink.xpfc (-37 mV) and xcore.xpwc (-18 mV) leave saturation at the untrimmed code, and the unselected sunk replica's cascode keeps 42 mV at the trimmed code.
+     - breaks the 50 mV rule at that crossing
+     - None in this revision. A part at that corner is trimmed down to about tap 75, where only the replica cascode is short, and the case is listed as unmet.
+     - reviewer's operating points, whole circuit, schematic
+     - Listed in "Corners, crossings and operating points".
+   * - T8
+     - After a step of 37 taps at tt, ITEST is within 1 % after 30 us, 0.3 % after 40 us and 0.1 % after 49 us, and no bypass runs on a code change.
+     - remark
+     - The search reads ITEST 40 us after each load, and the neighbouring codes, one step apart, are read the same way.
+     - trim search
+     - Errors after the search of 0.125 to 0.44 % (schematic runs).
+   * - T9
+     - The plan's gm Rs row names no device. gm of xn1 times Rs moves -7.9 to +4.9 % over the trimmed codes.
+     - remark
+     - The rows take the unit PMOS xpu, found by its nets in the netlist, as gm_rs does.
+     - gm_rs_trim_ends
+     - Within 1 % of the untrimmed value at both ends (tt, extracted).
+   * - T10
+     - In Icarus, a TRST_N that starts low without a falling edge and is then raised leaves the flops unknown until the first load.
+     - remark, simulation only
+     - The logic's outputs are gated with TRST_N, so the application (TRST_N tied low) is defined, and the benches that load words start with TRST_N low.
+     - logic and reset tests
+     - No unknown output after reset.
+   * - D8
+     - With core and bank extracted at sf, -20 C, 1.62 V, high R and C, a 5 us dip of the supply to 0.4 V left every output 0.77 to 0.82 % off its settled value 50 us after the supply returned, and a 20 us dip to 1.0 V left 0.41 % (0.28 % at slow_cold). The loop never read as stopped, because below about 1.2 V the sense's weak chain carries almost nothing, so neither the injectors nor the bypass were rearmed and the outputs climbed back through the bare filter. The same weakness read a stopped loop as running from about 0.55 to 1.2 V on a 100 us ramp at fast_hot.
+     - breaks a PLL's bias after a brown-out
+     - The sense and the supply detect stay on, at a fraction of their old current (long 0.42 um devices). A leakage copy of the sense device, eight times wider with its gate at VDDS and mirrored four times, holds the sense low at every supply until the loop carries a few percent of its current. The timer is held reset while the loop does not conduct or the supply is below the detect level, so FAST stays high and the injectors stay armed, and a dip ends with a whole bypass, as a start does.
+     - New row dip_recovery: the dip bench, a 5 us dip to 0.4 V and a 20 us dip to 1.0 V with 1 us edges, every output 50 us after the supply returns against its settled value; startup_current and supply_current
+     - dip_recovery worst 0.0025 % (slow_cold, schematic, the repair's own runs), and the sign-off run repeats it with the core extracted. At sf, -20 C, 1.62 V the 1.0 V dip still leaves 0.41 %, listed in "Corners, crossings and operating points". The start-up devices draw 0.445 uA at fast_hot, against 0.152 uA before.
+   * - D9
+     - The datasheet said that vcp's diode runs at about twice the output mirrors' current density, where the netlist said about one and a half times after the diode was widened to 8.2/11 um.
+     - misread design
+     - Measured and stated once, in the datasheet's bias-line section.
+     - giabo_core and giabo_cbias at the untrimmed code, the diode's current against 20 uA in the 48/11 um output device
+     - 4.98 uA at tt, so 1.46 times the output's density; 1.44 at slow_cold and 1.49 at fast_hot (schematic).

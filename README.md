@@ -1,14 +1,14 @@
 # Giabo
 
-Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers of an accelerator die, designed at transistor level on SKY130 (sky130A). A self-biased beta-multiplier core sets a current whose transconductance tracks 1/Rs. A cascoded PMOS bank behind an RC filter sources four 20 uA outputs, and a filtered, cascoded NMOS mirror sinks two more. A 5-bit serial register, loaded by a production tester, steers a 1:1 replica of the sourced or of the sunk outputs to one test pin, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
+Giabo is a low-noise, constant-gm bias generator for the PLLs and clock buffers of an accelerator die, designed at transistor level on SKY130 (sky130A). A self-biased beta-multiplier core sets a current whose transconductance tracks 1/Rs. A cascoded PMOS bank behind an RC filter sources four 20 uA outputs, and a filtered, cascoded NMOS mirror sinks two more. Rs is a tap array, so each die is trimmed to 20 uA: a production tester searches the code through the serial port, and the die keeps it through the static input TRIM_IN from its fuses. The 13-bit serial register also steers a 1:1 replica of the sourced or of the sunk outputs to one test pin, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
 
 ```
-   EN TCK TDI TLD TRST_N --> giabo_ctrl (SystemVerilog, sky130_fd_sc_hd) --> TDO
-                                 | off, kick, tsel0..5
+   EN TCK TDI TLD TRST_N TRIM_IN[6:0] --> giabo_ctrl (SystemVerilog, sky130_fd_sc_hd) --> TDO
+                                 | off, kick, tsel0..5, tap rows tr_b0..9 and columns tc_b0..7
         +------------------------+--------------------------+
         v                        v                          v
    giabo_core --vgn, vgp--> giabo_cbias --vcp, vcn--> giabo_bank --> IP1..IP4
-   beta multiplier,                                  PMOS bank, RC filter, bypass,
+   beta multiplier, Rs taps,                         PMOS bank, RC filter, bypass,
    start-up, supply detect,      fast                replica on vpf --rp--+
    bypass timer  -------------------------------+                         |
                                                 v                         v
@@ -72,13 +72,14 @@ Each drawn block has a configuration of its own, run in the same CI sequence, wi
 | giabo_core | Current of both loop branches | 12 to 36 uA | 14.23 to 29.78 uA (slow_cold, fast_hot) | 40641 um2 |
 | giabo_bank | Each output and the replica against twice the feed | within 1 % | 0.207 % (fast_hot) | 44692 um2 |
 
-Four planted faults run in the same sequence, each a patch that signoff applies to a copy of the project:
+Five planted faults run in the same sequence, each a patch that signoff applies to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bypass_phase | the bank's filter bypass switches drawn on the wrong phase of FAST | startup_ramp (giabo.toml) |
 | cascode_line | the sink's cascode port tied to vcp instead of vcs at the top level | model_agreement (giabo.toml), since the model's block runs do not see the top level |
 | logic_load_every_clock | the control register loaded on every TCK edge instead of on TLD | logic_failures (giabo.toml) |
+| trim_rows_reversed | the core's ten tap row lines joined to the logic in reverse order at the top level | trim_reach_up (giabo.toml), on the trimstep bench |
 | layout_dummy_touch | a dummy Rs strip drawn touching an active strip | lvs (giabo_core.toml) |
 
 The corners, the five crossings of the specification's ranges and the headroom of every mirror are in "Corners, crossings and operating points". What is not met or not built yet is listed in signoff/pending, which CI prints.
@@ -113,15 +114,15 @@ Three runs are made by hand and recorded in "Corners, crossings and operating po
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; cells/giabo.spice wires them |
+| cells/ | one SPICE subcircuit a block, hand-written except the core's tap array; cells/giabo.spice wires them |
 | rtl/giabo_ctrl.sv | the serial test register |
 | model/giabo_model.sv | the real-number model of the whole block |
 | flow/ | the OpenROAD flow's design configuration and timing constraints for giabo_ctrl |
 | layout/ | the drawing script of giabo_core and giabo_bank, and the Tcl file that writes their device cells |
-| scripts/ | synthesis script, the generator of the logic's SPICE netlist, the command benches (gm-Rs, model, logic, flow), the operating-point and noise-share reports and the plot script |
+| scripts/ | synthesis script, the generator of the logic's SPICE netlist, the generator of the core's tap array (trim_taps.py, whose output is the marked part of cells/giabo_core.spice), the command benches (gm-Rs, model, logic, flow, trim search), the operating-point and noise-share reports and the plot script |
 | bench/ | ngspice testbenches, one per row group, the harness they share, and the SystemVerilog testbenches |
 | signoff/ | the locked limits, the three configurations and the open items |
-| sim/ | configurations for the runs made by hand (crossings, schematic-only runs) |
+| sim/ | configurations for the runs made by hand (crossings with the sf and fs extremes, schematic-only runs, the trim search under mismatch) |
 | mk/ | make fragments for the logic, the layout and the runs made by hand |
 | tests/ | tests of the project's own measurements and readers, a gate-level check of the register, and the planted faults |
 | doc/ | datasheet, design review table, design notes, corner and crossing results, curves and layout pictures |

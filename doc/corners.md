@@ -80,3 +80,27 @@ Every conducting mirror and cascode keeps at least 53 mV. The tightest is the si
 No row was missed at a crossing. These crossing runs predate the repair of the drawn bank (the shielded buses, the shorter cascodes, the wider vcp diode and the larger filter MIM) and were not made again after it. The start-up current is highest at ff_cold, where the sense's weak chain, whose gates sit at VDDS, conducts most. Two cases are kept as rows of our own at the fast corner with a 1.62 V supply (output_spread_hot_lowv and kick_hold_hot_lowv), since signoff can set the supply of a row but not R and C apart from the process.
 
 Before the repairs, the same crossings found the start-up current at 1.01 uA with only part of the start-up devices counted (ff, -20 C, 1.98 V), five devices out of saturation at ff, 110 C and 1.62 V, and kick_hold at 0.110 uA at ff_hot_highrc. The design review table lists each with its fix.
+
+## Trim at the extremes and headroom at the trimmed code
+
+sim/crossings.toml also holds the two corners that bound the untrimmed current, sf_cold (sf, -20 C, 1.62 V, high R and C) and fs_hot (fs, 110 C, 1.98 V, low R and C). The trim search ran there with core and bank extracted and the high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`):
+
+| Corner | Code found | Worst output against 20 uA | Change from 1.62 to 1.98 V | Steps to the nearer end |
+|---|---|---|---|---|
+| sf_cold | +33 | 0.53 % | 0.01 % | 4 |
+| fs_hot | -37 | 0.03 % | 0.13 % | 5 |
+
+A slow part trimmed up carries about 1.4 times its untrimmed current, so `make oppoints` was run again at the code found, with TRIM_IN set to it (`signoff sim sim/crossings.toml oppoints --schematic --corner slow_cold --at trim_from=30`, and sf_cold with 33). Every conducting mirror and cascode keeps the 50 mV rule. The tap switches conduct in triode by design and are left out.
+
+| Corner, code | Tightest devices, VDS - VDSAT |
+|---|---|
+| slow_cold, +30 | xbank.xorp 71 mV, xsink.xpf 82 mV, the bank's outputs 87 mV |
+| sf_cold, +33 | xsink.xorn 60 mV, the sink's outputs 62 mV, xsink.xnr 63 mV, xcore.xn2 85 mV |
+
+The trim's review also found, at fs, 110 C and 1.62 V (outside both the crossings and the trim's range checks), three devices out of saturation at the untrimmed code (xcbias.xpm -38 mV, xsink.xpfc -37 mV, xcore.xpwc -18 mV) and the unselected sunk replica's cascode at 42 mV at the code such a part is trimmed to (reviewer's operating points, whole circuit, schematic). This corner is not met and is not repaired in this revision.
+
+## Supply dips at the slow extreme
+
+The dip bench ran at sf_cold with the repaired start-up (schematic): a 20 us dip to 1.0 V still leaves 0.41 % 50 us after the supply returns, against 0.2 % at the three corners. Its cause was not traced, and it is not repaired in this revision.
+
+The other crossings were not run again for this revision.

@@ -71,7 +71,7 @@ The cascode lines come from diodes that track the devices they bias. vcp, for th
 
 The loop has a second stable state at zero current, so a start-up branch watches it. A sense device compares a 1/16 copy of the unit PMOS current with a weak chain of long NMOS devices (about 0.1 uA). While the loop is off, injectors pull the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the loop conducts and the supply detect's output is high, a timer of 6 to 11 us keeps both filter resistors shorted. The filtered gates then follow their references while these slew, and when the timer runs out the filter settles the last millivolts with its 7 to 10.5 us time constant. Each filter capacitor returns to the rail of its own mirror (the bank's to VDD, the sink's to VSS), so the filtered gates also follow a ramping supply.
 
-When the timer runs out, the detect and the timer's charge path are switched off and a keeper holds the timer. The sense stays on, so a supply dip or glitch that stops the loop rearms the injectors and the bypass. Every start-up device runs from the core's own supply port VDDS, which the top level ties to VDD. The main bench reads the current of VDDS on its own for the start-up row of "Electrical characteristics".
+The sense and the supply detect stay on after the start, at a fraction of a microamp. The start-up's state is defined at every supply: while the loop does not conduct, or the supply is below the detect level, the timer is held reset, so FAST stays high and the injectors stay armed. Below about 1.2 V the sense's weak chain carries almost nothing, so a leakage copy of the sense device, eight times wider with its gate at VDDS and mirrored four times, holds the sense low until the loop carries a few percent of its current. A supply dip that stops the loop or takes the supply below the detect level therefore ends with a whole bypass, as a start does, and every output is back within 0.2 % of its settled value 50 us after the supply returns from a 5 us dip to 0.4 V or a 20 us dip to 1.0 V (dip_recovery). Every start-up device runs from the core's own supply port VDDS, which the top level ties to VDD. The main bench reads the current of VDDS on its own for the start-up row of "Electrical characteristics".
 
 | Start-up, from the supply crossing 1.62 V on a 1 us ramp | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The supply detect compares a copy of the core current, drawn through two stacked
 | slow_cold, ramp to 1.62 V | 1.62 V | 1.62 V | 1.58 V | 1.36 V |
 | fast_hot, ramp to 1.98 V | 1.64 V | 1.20 V | 1.01 V | 0.83 V |
 
-The levels are the startup bench's supply_detect_v in the supply detect run, on the whole circuit with the core and bank extracted, made again on the present revision with the same levels. On every one of these ramps the outputs were within 0.15 % of their final value 50 us after the supply crossed 1.62 V. On the 1 us and 10 us ramps at tt and slow_cold the output last rises after the ramp has ended, as the loop starts, so the table gives the full supply. At fast_hot the output rises before the loop starts. On the 30 us and 100 us ramps, for example, it rose at 1.01 V and 0.83 V, while the loop began to conduct only at about 1.8 V and 1.2 V (copies of those decks with the core's nets saved). The timer still waits for the loop, because it needs the sense as well and its charge current is also a copy of the core current.
+The levels are the startup bench's supply_detect_v in the supply detect run, on the whole circuit with the core and bank extracted, from the revision before the trim; the detect was resized with the start-up's repair and this table was not made again. On every one of these ramps the outputs were within 0.15 % of their final value 50 us after the supply crossed 1.62 V. On the 1 us and 10 us ramps at tt and slow_cold the output last rises after the ramp has ended, as the loop starts, so the table gives the full supply. At fast_hot the output rises before the loop starts. On the 30 us and 100 us ramps, for example, it rose at 1.01 V and 0.83 V, while the loop began to conduct only at about 1.8 V and 1.2 V (copies of those decks with the core's nets saved). The timer still waits for the loop, because it needs the sense as well and its charge current is also a copy of the core current.
 
 ### Enable, power-down and retrigger
 
@@ -187,7 +187,7 @@ A constant-gm current keeps its temperature slope after the trim, which sets onl
 | output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 5.34 nA | 4.47 nA | 6.65 nA | sign-off run, noise bench |
 | sigma of any output pair, 30 samples | at most 1 % | 0.43 % | 0.49 % | 0.40 % | sign-off run, mismatch bench |
 
-The output current follows the constant-gm law, so it moves with mobility and with the sheet resistance of res_high_po from corner to corner. Its spread (14.1 to 29.7 uA) is the untrimmed one, and a resistor trim for absolute current is planned.
+The output current follows the constant-gm law, so it moves with mobility and with the sheet resistance of res_high_po from corner to corner. The rows of this table are taken at the untrimmed code 0, as the specification's are, and the trim brings every corner to 20 uA (see "Trim").
 
 Both stretch rows are met: the supply sensitivity reaches 0.68 % against 1 %, and the noise 6.65 nA against 8 nA.
 
@@ -258,7 +258,7 @@ The model's noise is an estimate from .noise runs of the blocks. It leaves out t
 
 ## Layout
 
-giabo_core (40641 um2) and giabo_bank (44692 um2) are drawn by layout/giabo_layout.py and pass DRC and LVS in their block sign-off runs. The bank's outputs, replica and reference diode are unit fingers in one row about a common centroid with end dummies, and the filter and Rs strips are evenly spaced with a dummy strip at each side. The core's NMOS pair is ABBA with end dummies, and the wide PMOS sits in its own n-well between the two halves of the unit PMOS. The bank's buses run under the cascode row in this order: VDD, vcpr, VSS, VCP, then each output between VSS lines, then VPR, and vpf between VDD lines, and its n-well runs under the vpf lines and the filter MIM's upper rows. The block sign-off row of giabo_bank holds each output and the replica within 0.207 % of twice the feed current (fast_hot, extracted).
+giabo_core (72516 um2) and giabo_bank (44692 um2) are drawn by layout/giabo_layout.py and pass DRC and LVS in their block sign-off runs. The core's Rs is one array of 5.73 um strips at one pitch, the fixed part in the bottom row and the trim segments in ten rows above it, run as a serpentine with a dummy strip at each end of every row, all in one n-well at VDD. Each tap's row and column switches share one diffusion in the band above their row, with the row lines along the bands and the column lines across them, and the compensating pair is drawn as one more pair in the band of the untrimmed tap, in the same orientation. The bank's outputs, replica and reference diode are unit fingers in one row about a common centroid with end dummies, and the filter and Rs strips are evenly spaced with a dummy strip at each side. The core's NMOS pair is ABBA with end dummies, and the wide PMOS sits in its own n-well between the two halves of the unit PMOS. The bank's buses run under the cascode row in this order: VDD, vcpr, VSS, VCP, then each output between VSS lines, then VPR, and vpf between VDD lines, and its n-well runs under the vpf lines and the filter MIM's upper rows. The block sign-off row of giabo_bank holds each output and the replica within 0.207 % of twice the feed current (fast_hot, extracted).
 
 ![giabo_core](layout_giabo_core.png)
 
@@ -280,7 +280,9 @@ The curves are drawn by scripts/plots.py from the runs of `make plots`, which si
 
 - ITEST reads one replica for IP1 to IP4 and one for IN1 and IN2, so it screens the core, the shared gate lines and the replicas but not each output device. An open output cascode passes the test pin (see "Test mode").
 - The supply detect's level depends on the ramp time and is only meaningful once the loop conducts (see "Start-up").
-- The output current is untrimmed and spans 14.1 to 29.7 uA over the corners.
+- The trim sets the current at the temperature and supply of the search. The constant-gm current keeps its slope over temperature after it (17.4 to 22.8 uA from -20 to 110 C at tt, see "Trim").
+- At sf, -20 C, 1.62 V a 20 us dip to 1.0 V still leaves 0.41 % 50 us after the supply returns, and at fs, 110 C, 1.62 V three devices leave saturation at the untrimmed code ("Corners, crossings and operating points").
+- The trimmed error under mismatch is estimated from the test-pin tracking and the pair spread, not from a search on mismatch samples (`make trim-mismatch` was not run for this revision).
 - The sourced outputs keep 6 % of margin on supply rejection (0.378 uA/V at fast_hot against 0.4 uA/V). A larger filter MIM would give more, but it lengthened the start-up error at slow_cold, and deeper mirrors would take the sink feed's headroom at ff, 110 C and 1.62 V (Design notes, "Supply rejection of the sourced outputs lost in extraction").
 - res_high_po has no flicker term in the kit's model, so the sunk outputs' noise is optimistic (see "Noise").
 - The model holds the outputs at zero below 1.62 V and leaves the cascode lines' noise out.
