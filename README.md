@@ -21,6 +21,8 @@ Operation, the pins, the test register and its timing are described in the Giabo
 
 ## Results
 
+The resistor trim and the start-up's repair are built, but the whole sign-off of this revision has not yet run to its end: with the trim's logic and tap array every whole-circuit run costs three to five times what it did, and a clean-clone run of `.ci/run`, started on this revision, had finished the block configurations (both SIGNOFF PASS) and about 20 of the 90 mismatch samples after 36 minutes. The tables below are therefore those of the revision before the trim, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
+
 giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The judged outputs are those of the product top giabo. The run is `signoff run` on the three configurations of the revision that adds the output-coupling and supply-rejection rows, which ended SIGNOFF PASS on all three in 27.1 minutes on 8 cores, and `.ci/run` on a clean clone of the same revision with an empty HOME, which ended SIGNOFF PASS with the same figures. The logic rows come from Icarus and the flow rows from OpenROAD in the same run. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 
 | Row | Limit | Worst | Where |
@@ -69,7 +71,7 @@ Each drawn block has a configuration of its own, run in the same CI sequence, wi
 
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
-| giabo_core | Current of both loop branches | 12 to 36 uA | 14.23 to 29.78 uA (slow_cold, fast_hot) | 40641 um2 |
+| giabo_core | Current of both loop branches | 12 to 36 uA | 14.23 to 29.78 uA (slow_cold, fast_hot), before the trim | 40641 um2 before the trim, 72516 um2 with it |
 | giabo_bank | Each output and the replica against twice the feed | within 1 % | 0.207 % (fast_hot) | 44692 um2 |
 
 Five planted faults run in the same sequence, each a patch that signoff applies to a copy of the project:
@@ -108,7 +110,7 @@ Run one bench at one corner while designing:
 
 The model bench (scripts/model_bench.py) fits the real-number model from block runs at each corner and compares it with the whole circuit. The logic bench (scripts/logic_bench.py) runs the self-checking testbench bench/logic_tb.sv and the reset test bench/reset_tb.sv in Icarus. The flow bench (scripts/flow_ctrl.sh) runs giabo_ctrl through the stock OpenROAD flow with flow/config.mk and flow/constraint.sdc into build/flow/ and times it at the slow and fast Liberty corners.
 
-Three runs are made by hand and recorded in "Corners, crossings and operating points", outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. `make plots` runs the whole circuit over supply, temperature, time and frequency and redraws the datasheet's curves in doc/, and `make plot-ripple` redraws only the supply-rejection curve from its own run of the supply bench. Both need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
+Several runs are made by hand and recorded in "Corners, crossings and operating points", outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. sim/crossings.toml also holds the untrimmed extremes sf_cold and fs_hot, where the trim search and the dip bench are run by hand, and `make trim-mismatch` runs the trim search on 30 mismatch samples at tt (about ten minutes of one core a sample; not run for this revision). `make plots` runs the whole circuit over supply, temperature, time and frequency and redraws the datasheet's curves in doc/, and `make plot-ripple` redraws only the supply-rejection curve from its own run of the supply bench. Both need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Files
 

@@ -13,6 +13,8 @@ Figures in this datasheet come from these runs:
 | noise shares | the whole circuit from schematics, typical corner | `make noise-shares` |
 | supply detect | the whole circuit as in the sign-off run, startup bench over four ramp times | `signoff sim signoff/giabo.toml startup --corner tt,slow_cold,fast_hot --at tramp=1u,10u,30u,100u` |
 | open cascode | the whole circuit as in the sign-off run, testmux bench at slow_cold, and a copy of its deck with one output cascode opened (see "Test mode") | `signoff sim signoff/giabo.toml testmux --corner slow_cold`, then `ngspice -b run.sp` on the edited copy |
+| trim extremes | the trim bench at sf, -20 C, 1.62 V and fs, 110 C, 1.98 V, core and bank extracted | `signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot` |
+| trim, schematic | the trim bench at the three corners from schematics, with the tap switches of standard VT that the trim's review replaced | `signoff sim signoff/giabo.toml trim --schematic` |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 
@@ -236,14 +238,15 @@ ngspice's devices are silent in a transient, so no bench shows this noise in the
 
 ## Real-number model
 
-model/giabo_model.sv is a real-number SystemVerilog model of the whole block around the RTL of giabo_ctrl. It gives each output and ITEST in uA against supply, temperature, EN and the test register, with the start-up delay and each output's integrated noise. The process corner enters through its parameters:
+model/giabo_model.sv is a real-number SystemVerilog model of the whole block around the RTL of giabo_ctrl. It gives each output and ITEST in uA against supply, temperature, EN, TRIM_IN and the test register with its trim field and enable, with the start-up delay and each output's integrated noise. The process corner enters through its parameters:
 
 - each output is the core's branch current times its mirror ratio, each moving linearly with supply about 1.8 V, and the core current also with temperature,
+- the core current scales with the tap that the logic's row and column lines select, through gains fitted at taps 0, 17, 57 and 79 (codes +37, +20, -20 and -42), and a code change settles through each filter's time constant,
 - ITEST is the selected output times its replica ratio,
 - after a start the outputs stay off for the loop's delay, sit at the core's error while the bypass is on, and then settle with the filter's time constant,
 - the noise of each output is the block's own .noise plus the core's VGN noise through the block's transfer.
 
-The model bench (scripts/model_bench.py) fits every parameter at the corner from block runs of the extracted netlists: giabo_core with giabo_cbias at 1.70, 1.80 and 1.90 V and 15 C away from the corner for the current and its slopes, one start of the core and cascode bias loaded by the bank, sink and test mux, from zero supply and after an EN pulse, for the delays, and giabo_bank, giabo_sink and giabo_tmux driven from the core's lines for the ratios, the replicas, the filter corner and their own noise. It then compares the model with the whole extracted circuit at 1.62 and 1.98 V, which no fit uses, through every test setting (each SEL, PD and its release, KICK and its release, EN low). The error is taken against the model's functional current of that output.
+The model bench (scripts/model_bench.py) fits every parameter at the corner from block runs of the extracted netlists: giabo_core with giabo_cbias at 1.70, 1.80 and 1.90 V and 15 C away from the corner for the current and its slopes, one start of the core and cascode bias loaded by the bank, sink and test mux, from zero supply and after an EN pulse, for the delays, and giabo_bank, giabo_sink and giabo_tmux driven from the core's lines for the ratios, the replicas, the filter corner and their own noise. It then compares the model with the whole extracted circuit at 1.62 and 1.98 V, which no fit uses, through every test setting (each SEL, PD and its release, KICK and its release, EN low), and at both ends of the trim range: TRIM_IN steps to -42 during power-down on the 1.62 V run and to +37 on the 1.98 V run. The error is taken against the model's functional current of that output.
 
 | Model | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|

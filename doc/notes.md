@@ -123,3 +123,9 @@ The serial register grew from 10 to 26 flops and the tap decoder was added, so t
 
 ## The tap switches leaked into Rs at ff and 110 C
 The first tap switches were standard-VT pfet_01v8 of 16/0.15 um. The trim's review found the off switches letting 0.54 to 0.64 uA into the string below the selected tap at ff and fs, 110 C, against a 9.3 uA branch, which raised the loop current by up to 3.4 % at the taps those parts trim to and left 3.3 taps of spare at the top end at fs, 110 C, 1.98 V. Every tap switch and the compensating pair are now pfet_01v8_hvt of the same size (0.11 nA against 24 nA a device at 0.1 V, ff, 110 C), which leaves 5.1 taps of spare there (reviewer's rerun, schematic) and the drawn core DRC and LVS clean.
+
+## The model missed a fast part trimmed up at the low supply
+The model bench's first comparison at the ends of the trim range stepped TRIM_IN to +37 on the 1.62 V run and to -42 on the 1.98 V run. It missed at fast_hot only, by 6.38 % on IN1 (44.5 uA against 46.8 uA from the model), because at tap 0 the core alone loses 4.1 % from 1.80 to 1.62 V there, which the model's linear supply term, fitted at the untrimmed code, does not carry. A fast part is never trimmed up, so the ends were swapped: -42 at 1.62 V and +37 at 1.98 V. With the first pairing the slow part trimmed up at 1.62 V agreed within 0.29 %, a case the model bench no longer compares, so the headroom of a trimmed-up slow part rests on the trim benches and `make oppoints` at the code found.
+
+## The whole sign-off outgrew CI's limit
+A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this is open.
