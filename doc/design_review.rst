@@ -285,7 +285,7 @@ The trim was reviewed before the core was drawn again, by a reviewer who had no 
      - remark
      - The datasheet gives about 0.4 kOhm, and gm Rs is taken with the switch in the current path. The start-up, supply-detect and supply benches were run again with the pair in place.
      - gmrs, startup, supply
-     - gm Rs 1.1486 at tt (untrimmed, extracted), and within 1 % of it at both ends of the range.
+     - gm Rs 1.158 at tt (untrimmed, extracted, high-VT switches, clean-clone run of this revision), and within 1 % of the untrimmed value at both ends of the range (tt, extracted, standard-VT switches).
    * - T6
      - Trimmed up at sf, -20 C, 1.62 V (tap 3), the sink mirror keeps 57 to 60 mV of VDS - VDSAT.
      - thin margin

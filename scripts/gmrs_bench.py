@@ -12,7 +12,7 @@ from command_bench import BenchError, environment
 
 # Typical gm times Rs, read by this bench on the extracted core at tt and 27 C. Record it again whenever
 # the core changes, since gm_rs is taken against it.
-GM_RS_TYPICAL = 1.1486
+GM_RS_TYPICAL = 1.15806
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "cells" / "giabo_core.spice"

@@ -128,4 +128,4 @@ The first tap switches were standard-VT pfet_01v8 of 16/0.15 um. The trim's revi
 The model bench's first comparison at the ends of the trim range stepped TRIM_IN to +37 on the 1.62 V run and to -42 on the 1.98 V run. It missed at fast_hot only, by 6.38 % on IN1 (44.5 uA against 46.8 uA from the model), because at tap 0 the core alone loses 4.1 % from 1.80 to 1.62 V there, which the model's linear supply term, fitted at the untrimmed code, does not carry. A fast part is never trimmed up, so the ends were swapped: -42 at 1.62 V and +37 at 1.98 V. With the first pairing the slow part trimmed up at 1.62 V agreed within 0.29 %, a case the model bench no longer compares, so the headroom of a trimmed-up slow part rests on the trim benches and `make oppoints` at the code found.
 
 ## The whole sign-off outgrew CI's limit
-A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this is open.
+A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this is open. The benches that had finished by then, on core and bank extracted, read: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, supply current 93.4 uA at tt, start-up devices 0.45 uA at most, spread 0.128 %, coupling 0.264 fC, supply sensitivity 0.23 % at most, supply rejection 0.365 uA/V at most (fast_hot), start-up error 0.027 % and enable error 0.050 % at most, loop gain -4.83 dB at most, noise 6.72 nA at most, gm Rs within 2.7 % of typical over temperature. gm Rs at tt read 1.158 with the high-VT switches, so GM_RS_TYPICAL was recorded again from that run.
