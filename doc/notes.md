@@ -129,3 +129,4 @@ The model bench's first comparison at the ends of the trim range stepped TRIM_IN
 
 ## The whole sign-off outgrew CI's limit
 A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this is open. The benches that had finished by then, on core and bank extracted, read: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, supply current 93.4 uA at tt, start-up devices 0.45 uA at most, spread 0.128 %, coupling 0.264 fC, supply sensitivity 0.23 % at most, supply rejection 0.365 uA/V at most (fast_hot), start-up error 0.027 % and enable error 0.050 % at most, loop gain -4.83 dB at most, noise 6.72 nA at most, gm Rs within 2.7 % of typical over temperature. gm Rs at tt read 1.158 with the high-VT switches, so GM_RS_TYPICAL was recorded again from that run.
+The mismatch deck stepped at 20 ns at most, where the other single-copy decks take 50 or 100 ns. With 100 ns, two samples at tt took 3 minutes on two cores while the clean-clone run used the other cores, and gave the same pair differences to three digits (IP1 to IN1 0.1267 % against 0.1267 %, IN1 to IN2 -0.4074 % both) and start-up errors within 0.002 % (0.0168 % against 0.0188 %). The deck now steps at 100 ns at most; the whole sign-off has not been run with it.
