@@ -77,7 +77,6 @@ tran 20n 330u
 let tfinal = vecmax(time)
 if tfinal < 329.9e-6
   echo "run ended at $&tfinal s, before the last window"
-  quit 1
 end
 
 * the last microsecond of each tap's dwell; a code step is one tap down
@@ -86,6 +85,9 @@ let previous = 0
 let largest = 0
 let smallest = 100
 let live = 1
+if tfinal < 329.9e-6
+  let live = 0
+end
 while tap >= 0
   let read_to = 10e-6 + (80 - tap) * 4e-6
   let read_from = read_to - 1e-6

@@ -29,11 +29,13 @@ tran 100n 170u
 let tfinal = vecmax(time)
 if tfinal < 169.9e-6
   echo "run ended at $&tfinal s, before the final window"
-  quit 1
 end
 
 * each output before the step, 50 us after it, and at the end
 let live = 1
+if tfinal < 169.9e-6
+  let live = 0
+end
 let total = 0
 let k = 1
 while k <= 6

@@ -191,6 +191,7 @@ xrt77b t78 t77 VDD sky130_fd_pr__res_high_po w=5.73 l=3.38
 xrt78a t79 t78 VDD sky130_fd_pr__res_high_po w=5.73 l=3.42
 xrt78b t79 t78 VDD sky130_fd_pr__res_high_po w=5.73 l=3.42
 * tap switches, a row device and a column device in series from VDD, high VT for low leakage
+* At 16/0.15 um the pair drops about 0.4 kOhm, 4 % of Rs, which xcs1 and xcs2 cancel in the loop.
 xsr0 m0 TR_B0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xsc0 t0 TC_B0 m0 VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xsr1 m1 TR_B0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2

@@ -46,6 +46,7 @@ def section():
             lines.append(f"xrt{tap}{half} t{tap + 1} t{tap} VDD sky130_fd_pr__res_high_po w={WIDTH} l={length}")
 
     lines.append("* tap switches, a row device and a column device in series from VDD, high VT for low leakage")
+    lines.append("* At 16/0.15 um the pair drops about 0.4 kOhm, 4 % of Rs, which xcs1 and xcs2 cancel in the loop.")
     for tap in range(TAPS):
         row, column = divmod(tap, COLUMNS)
         lines.append(f"xsr{tap} m{tap} TR_B{row} VDD VDD sky130_fd_pr__pfet_01v8_hvt "

@@ -130,3 +130,15 @@ The model bench's first comparison at the ends of the trim range stepped TRIM_IN
 ## The whole sign-off outgrew CI's limit
 A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this is open. The benches that had finished by then, on core and bank extracted, read: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, supply current 93.4 uA at tt, start-up devices 0.45 uA at most, spread 0.128 %, coupling 0.264 fC, supply sensitivity 0.23 % at most, supply rejection 0.365 uA/V at most (fast_hot), start-up error 0.027 % and enable error 0.050 % at most, loop gain -4.83 dB at most, noise 6.72 nA at most, gm Rs within 2.7 % of typical over temperature. gm Rs at tt read 1.158 with the high-VT switches, so GM_RS_TYPICAL was recorded again from that run.
 The mismatch deck stepped at 20 ns at most, where the other single-copy decks take 50 or 100 ns. With 100 ns, two samples at tt took 3 minutes on two cores while the clean-clone run used the other cores, and gave the same pair differences to three digits (IP1 to IN1 0.1267 % against 0.1267 %, IN1 to IN2 -0.4074 % both) and start-up errors within 0.002 % (0.0168 % against 0.0188 %). The deck now steps at 100 ns at most; the whole sign-off has not been run with it.
+
+## TRIM_IN sat at its final code from time zero
+The first harness drove TRIM_IN with B sources whose expression held braced calls of a .func, `{trim_bit(to, k) - trim_bit(from, k)} * ramp`. ngspice pastes the .func body in as text, so the product bound to the second term only and each line sat at its final code from time zero. The first trimstep run therefore read 31.6 uA before the step as well as after it (tt, code 37). The harness now drives each line from a PWL source whose levels are single braced expressions, and the trimstep run read 19.97 uA before the step and 31.63 uA after it.
+
+## A parameter set by a row lost to the harness's default
+With `.param trim_from=0 trim_to=0 trim_at=1` in the harness, a row's `at = {trim_to = ...}` and a deck's own trim_at gave inconsistent values in signoff's runs (the row's trim_to won, the harness's trim_from and the deck's trim_at won). The harness now defines none of them, and every deck that includes it defines each once, before the include, as startup.sp does with tramp.
+
+## Five-bit words left old bits in the trim field
+The testmux, testtrack and pdkick benches still sent five-bit words after the register grew to 13 bits, so the bits of earlier words reached TEN and TRIM. In testmux the sixth word set TEN with a trim of 5 and the seventh a trim that clamps to tap 0, which moves every output. Each word now starts with eight zeros, shifted on eight more TCK edges ahead of the old ones, with the load edges where they were.
+
+## The smallest trim step read exactly 1 %
+The first coresteps deck started its smallest step at 1 % and only lowered it, so with every step between 1.16 and 1.27 % it printed 1. It now starts at 100 %, and read 1.157 % at tt (schematic). The deck also stepped the tap once a run from 0 V, 80 runs taking 7.7 minutes a corner; it now steps the tap every 4 us in one run (49 s at tt) and read the same largest step, 1.266 %.
