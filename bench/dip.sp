@@ -20,7 +20,7 @@ vtld tld_d 0 0
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd) v(xdut.fast)
-tran 50n 302u
+tran 50n 302u 0 500n
 
 * time the bypass is on after each return
 meas tran fast_deep integ v(xdut.fast) from=77u to=127u

@@ -17,21 +17,18 @@ vtld tld_d 0 0
 .param trim_at=1
 .include harness.sp
 
-* Devices are re-evaluated only when their voltages move, which spares the idle logic.
-.options bypass=1
-
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6)
 save v(xdut.fast) v(xdut.xbank.vpf) v(xdut.xsink.vnf)
-tran 50n 351u
+tran 50n 351u 0 500n
 
 * first enable read at 70 us against 170 to 180 us; the 1 us low case is read at 251 us against 341 to 351 us
 let live = 1
 let k = 1
 while k <= 6
-  meas tran first avg i(vl$&k) from=69.9u to=70.1u
+  meas tran first find i(vl$&k) at=70u
   meas tran first_final avg i(vl$&k) from=170u to=180u
-  meas tran again avg i(vl$&k) from=250.9u to=251.1u
+  meas tran again find i(vl$&k) at=251u
   meas tran again_final avg i(vl$&k) from=341u to=351u
   let settle{$&k} = 100 * abs(first / first_final - 1)
   let resettle{$&k} = 100 * abs(again / again_final - 1)

@@ -17,12 +17,9 @@ vtld tld_d 0 0
 .param trim_at=1
 .include harness.sp
 
-* Devices are re-evaluated only when their voltages move, which spares the idle logic.
-.options bypass=1
-
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)
-tran 100n 150u
+tran 100n 150u 0 500n
 
 * settled window, sunk currents taken positive
 * A failed measure keeps any old value, so each result is zeroed first and then fails the range check.

@@ -22,7 +22,7 @@ vtld tld_d 0 0
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)
 
 * start-up from zero supply
-tran 100n 100u
+tran 100n 100u 0 1u
 meas tran settled1 avg i(vl1) from=90u to=100u
 meas tran settled2 avg i(vl2) from=90u to=100u
 meas tran settled3 avg i(vl3) from=90u to=100u

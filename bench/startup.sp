@@ -5,7 +5,8 @@
 .param tramp=1u
 
 * the pin EN is tied to the ramping supply through 1 kOhm
-vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+* Corners every tenth of the ramp hold the steps to a tenth of it while it rises.
+vvdd vdd 0 pwl(0 0 {0.1 * tramp} {0.1 * vdd} {0.2 * tramp} {0.2 * vdd} {0.3 * tramp} {0.3 * vdd} {0.4 * tramp} {0.4 * vdd} {0.5 * tramp} {0.5 * vdd} {0.6 * tramp} {0.6 * vdd} {0.7 * tramp} {0.7 * vdd} {0.8 * tramp} {0.8 * vdd} {0.9 * tramp} {0.9 * vdd} {tramp} {vdd})
 vvss vss 0 0
 ven en_d vdd 0
 vtrst trst_d 0 0
@@ -21,13 +22,10 @@ vread tread 0 {tramp * 1.62 / vdd + 50u}
 .param trim_at=1
 .include harness.sp
 
-* Devices are re-evaluated only when their voltages move, which spares the idle logic.
-.options bypass=1
-
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(tread) v(vdd)
 save v(xdut.fast) v(xdut.xbank.vpf) v(xdut.xsink.vnf) v(xdut.xcore.sd)
-tran 50n 300u
+tran 50n 300u 0 500n
 
 * the final value is taken 100 us after the read
 let read = v(tread)[0]

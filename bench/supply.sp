@@ -19,7 +19,7 @@ vtld tld_d 0 0
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)
-tran 50n 300u
+tran 50n 300u 0 1u
 
 let live = 1
 let k = 1

@@ -41,9 +41,6 @@ vtdi tdi_d 0 pwl(0 0
 .param trim_at=1
 .include harness.sp
 
-* Devices are re-evaluated only when their voltages move, which spares the idle logic.
-.options bypass=1
-
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)
 tran 100n 562u

@@ -38,12 +38,9 @@ vtdi tdi_d 0 pwl(0 0 44u 0 44.001u {vdd} 45u {vdd} 45.001u 0
 .param trim_at=1
 .include harness.sp
 
-* Devices are re-evaluated only when their voltages move, which spares the idle logic.
-.options bypass=1
-
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)
-tran 100n 150u
+tran 100n 150u 0 1u
 
 * the run must reach the last window, since a window past its end reads 0
 let alive = 1

@@ -18,12 +18,9 @@ vtld tld_d 0 0
 .param trim_at=60u
 .include harness.sp
 
-* Devices are re-evaluated only when their voltages move, which spares the idle logic.
-.options bypass=1
-
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6)
-tran 100n 170u
+tran 100n 170u 0 500n
 
 * A window past the end of the run reads 0 with no error, so the run must reach it first.
 let tfinal = vecmax(time)

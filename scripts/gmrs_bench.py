@@ -182,7 +182,7 @@ def deck(header, netlist, fingers, ending, trim=0):
         f"save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd) v({CORE_PATH}.ns)",
     ]
     lines += [f"save {probe}" for probe in probes]
-    lines += ["tran 100n 100u", "", "* settled window"]
+    lines += ["tran 100n 100u 0 1u", "", "* settled window"]
     window = "from=90u to=100u"
     for index, name in enumerate(OUTPUTS, start=1):
         lines.append(f"meas tran {name} avg i(vl{index}) {window}")

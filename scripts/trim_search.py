@@ -132,9 +132,6 @@ def deck(header, netlist, vdd):
         ".param trim_to=0",
         ".param trim_at=1",
         f".include {ROOT / 'bench' / 'harness.sp'}",
-        "",
-        "* Devices are re-evaluated only when their voltages move, which spares the idle logic.",
-        ".options bypass=1",
         ".end",
         "",
     ])
@@ -252,7 +249,7 @@ class Tester:
         self.slot = 0
         self.time = read_time(0)
         session.command("save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)",
-                        f"stop when time > {self.time:g}u", f"tran 100n {read_time(SLOTS) + 50:g}u")
+                        f"stop when time > {self.time:g}u", f"tran 100n {read_time(SLOTS) + 50:g}u 0 1u")
         self.check_time()
 
     def check_time(self):

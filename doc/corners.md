@@ -103,4 +103,6 @@ The trim's review also found, at fs, 110 C and 1.62 V (outside both the crossing
 
 The dip bench ran at sf_cold with the repaired start-up (schematic): a 20 us dip to 1.0 V still leaves 0.41 % 50 us after the supply returns, against 0.2 % at the three corners. Its cause was not traced, and it is not repaired in this revision.
 
+The last clean-clone sign-off (core and bank extracted) missed the dip row at slow_cold: 0.759 % 50 us after the 5 us dip to 0.4 V, while the 20 us dip to 1.0 V read 0.0003 % and tt and fast_hot passed. The schematic runs of the start-up repair had read 0.0025 % at most at the three corners. A probe run of the same deck at slow_cold showed why. At 0.4 V and -20 C the start-up gates cannot switch, so cond and sd stay at the collapsed supply and the timer reset tr stays low. The timer node vt only falls to 0.85 V, through the keeper, and when the supply returns it still reads as run out, so FAST never rises. The loop restarts by itself and the filtered gates recover without a bypass, with IP1 at 3.3 uA 1 us after the return and 12.2 uA 22 us after it. A timer reset that works at 0.4 V is needed, and the row is on the pending list until the core is changed and redrawn.
+
 The other crossings were not run again for this revision.

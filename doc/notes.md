@@ -128,7 +128,7 @@ The first tap switches were standard-VT pfet_01v8 of 16/0.15 um. The trim's revi
 The model bench's first comparison at the ends of the trim range stepped TRIM_IN to +37 on the 1.62 V run and to -42 on the 1.98 V run. It missed at fast_hot only, by 6.38 % on IN1 (44.5 uA against 46.8 uA from the model), because at tap 0 the core alone loses 4.1 % from 1.80 to 1.62 V there, which the model's linear supply term, fitted at the untrimmed code, does not carry. A fast part is never trimmed up, so the ends were swapped: -42 at 1.62 V and +37 at 1.98 V. With the first pairing the slow part trimmed up at 1.62 V agreed within 0.29 %, a case the model bench no longer compares, so the headroom of a trimmed-up slow part rests on the trim benches and `make oppoints` at the code found.
 
 ## The whole sign-off outgrew CI's limit
-A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this is open. The benches that had finished by then, on core and bank extracted, read: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, supply current 93.4 uA at tt, start-up devices 0.45 uA at most, spread 0.128 %, coupling 0.264 fC, supply sensitivity 0.23 % at most, supply rejection 0.365 uA/V at most (fast_hot), start-up error 0.027 % and enable error 0.050 % at most, loop gain -4.83 dB at most, noise 6.72 nA at most, gm Rs within 2.7 % of typical over temperature. gm Rs at tt read 1.158 with the high-VT switches, so GM_RS_TYPICAL was recorded again from that run.
+A clean-clone run of `.ci/run` on the trim's revision passed giabo_core (with the new coresteps rows) and giabo_bank, and then took about a minute of wall time for each mismatch sample of the whole circuit on 8 cores, with bypass on in the mismatch deck. At that rate the 90 mismatch samples alone take about 90 minutes, and the whole sequence would pass CI's 120-minute limit. The decks were not yet shortened, and the logic was not yet made smaller (clock gating of the control register would drop 26 load multiplexers, and a shift register that shifts on every edge 13 more), so this was left open; the next entry gives what was done. The benches that had finished by then, on core and bank extracted, read: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, supply current 93.4 uA at tt, start-up devices 0.45 uA at most, spread 0.128 %, coupling 0.264 fC, supply sensitivity 0.23 % at most, supply rejection 0.365 uA/V at most (fast_hot), start-up error 0.027 % and enable error 0.050 % at most, loop gain -4.83 dB at most, noise 6.72 nA at most, gm Rs within 2.7 % of typical over temperature. gm Rs at tt read 1.158 with the high-VT switches, so GM_RS_TYPICAL was recorded again from that run.
 The mismatch deck stepped at 20 ns at most, where the other single-copy decks take 50 or 100 ns. With 100 ns, two samples at tt took 3 minutes on two cores while the clean-clone run used the other cores, and gave the same pair differences to three digits (IP1 to IN1 0.1267 % against 0.1267 %, IN1 to IN2 -0.4074 % both) and start-up errors within 0.002 % (0.0168 % against 0.0188 %). The deck now steps at 100 ns at most; the whole sign-off has not been run with it.
 
 ## TRIM_IN sat at its final code from time zero
@@ -142,3 +142,13 @@ The testmux, testtrack and pdkick benches still sent five-bit words after the re
 
 ## The smallest trim step read exactly 1 %
 The first coresteps deck started its smallest step at 1 % and only lowered it, so with every step between 1.16 and 1.27 % it printed 1. It now starts at 100 %, and read 1.157 % at tt (schematic). The deck also stepped the tap once a run from 0 V, 80 runs taking 7.7 minutes a corner; it now steps the tap every 4 us in one run (49 s at tt) and read the same largest step, 1.266 %.
+
+## Settled stretches ran at the print step
+The sign-off of the trim's revision timed out in CI: the whole circuit's rows alone took 86 minutes (5164 s) on 8 cores, and the planted faults did not finish. The run folders of that sign-off, rerun by hand with ngspice's counters, showed where the time went. Every deck stepped at its print step at most (20 to 100 ns), because ngspice takes that as the largest step when none is given, so a 300 us start-up run made 6330 time points where its settled stretches need few. A point costs about 30 ms on one copy of the circuit, and most of that is giabo_ctrl's 1556 transistors, which sit still in most decks. A mismatch sample took 52 s with the logic and 10 s with the logic's outputs held by sources (a profiling run only, never a bench).
+The start-up, mismatch, enable, power-down, dip, trimstep, supply, noise, stability and test-tracking decks, the trim search, the gm-Rs bench and the model bench's whole-circuit runs now give a largest step of 500 ns or 1 us. The start-up deck's supply ramp has a corner every tenth of its length, which holds the steps to 100 ns through the 1 us ramp, so the supply at the detect crossing is still read within 1 mV (known-answer test). Runs at tt, core and bank extracted, against the same decks at their old steps: the mismatch sample took 858 time points instead of 1939, with the same pair differences within 0.0002 % and start-up errors of 0.013 % against 0.017 %; the supply, noise, stability and gm-Rs figures agreed to five digits or more; the enable errors read 0.0080 % against 0.0068 %; the trim search found the same code (0) with 0.068 % against 0.050 %; the test-pin tracking read 0.0106 % against 0.0106 %; the start-up errors (without bypass, see below) read 0.0027 % and 0.0087 % against 0.0029 % and 0.0098 % at 50 ns. The enable deck's first reads were 200 ns averages, which hold no time point at 1 us steps and read zero without an error; they are now read at the point. The main deck keeps 20 ns, since its coupling windows are 100 ns long, and testmux keeps 100 ns, since its disturbance is a peak (0.054 % against 0.043 % with 1 us steps). The known-answer tests of the mismatch and power-down decks read the stand-in's decay within 0.1 % at the new steps, and their tolerance went from 0.05 % to 0.1 %.
+
+## Bypass froze a slow settling tail
+The trimstep figure moved with the step size: 0.214 % at 500 ns, 0.326 % at 100 ns, 0.453 % at 50 ns and 0.481 % at 20 ns (tt, TRIM_IN to -42, extracted core and bank). Without `.options bypass=1` the same deck read 0.215 % at 20 ns and at 500 ns. Bypass skips a device whose voltages moved less than its tolerance since it was last evaluated, so at fine steps the devices of a slowly settling node were held at stale currents and the tail read late. It had been set in eight decks for speed (see above, where it had also halved the main deck's coupling charge), but at the new steps it saves about 5 % (a mismatch sample took 52 s with it and 55 s without). It is now set nowhere, and every figure of the decks that had it was taken again in the whole sign-off.
+
+## A deep dip at slow_cold left the timer charged
+The sign-off that timed out had already run the dip row: slow_cold missed it on the extracted core, 0.759 % 50 us after a 5 us dip to 0.4 V, where the schematic runs of the start-up repair had read 0.0025 % at most. At 0.4 V and -20 C the start-up gates cannot switch, so cond and sd stay at the collapsed supply and the timer reset stays low, while the timer node falls only to 0.85 V through the keeper. When the supply returns, that still reads as run out, so no bypass runs and the filtered gates recover slowly (IP1 3.3 uA 1 us after the return, 12.2 uA after 22 us). It is not repaired: the timer needs a reset that works at 0.4 V, and the core's layout with it. The row is on the pending list, and "Corners, crossings and operating points" has the probe run.
