@@ -60,6 +60,7 @@ if live
     * operating point against the transient, from the plot that ngspice keeps ahead of the two noise plots
     set noiseplot = $curplot
     setplot previous
+    set spectrumplot = $curplot
     setplot previous
     let drift1 = abs(i(vl1) / {$liveplot}.settled1 - 1)
     let drift2 = abs(i(vl2) / {$liveplot}.settled2 - 1)
@@ -81,6 +82,10 @@ if live
     else
       echo "inoise_na = $&inoise_na"
     end
+
+    * Each kept operating point holds every device's parameters, about 0.9 GB here.
+    setplot $liveplot
+    destroy $noiseop $spectrumplot $noiseplot
   end
 
   * sunk outputs
@@ -90,6 +95,7 @@ if live
     * operating point against the transient, from the plot that ngspice keeps ahead of the two noise plots
     set noiseplot = $curplot
     setplot previous
+    set spectrumplot = $curplot
     setplot previous
     let drift1 = abs(i(vl1) / {$liveplot}.settled1 - 1)
     let drift2 = abs(i(vl2) / {$liveplot}.settled2 - 1)
@@ -111,6 +117,10 @@ if live
     else
       echo "inoise_na = $&inoise_na"
     end
+
+    * Each kept operating point holds every device's parameters, about 0.9 GB here.
+    setplot $liveplot
+    destroy $noiseop $spectrumplot $noiseplot
   end
 else
   echo "an output is outside 10 to 40 uA, so the loop is not live and no noise is given"

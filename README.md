@@ -21,7 +21,7 @@ Operation, the pins, the test register and its timing are described in the Giabo
 
 ## Results
 
-The resistor trim and the start-up's repair are built, but the whole sign-off of this revision has not yet run to its end: with the trim's logic and tap array every whole-circuit run costs three to five times what it did, and a clean-clone run of `.ci/run`, started on this revision, had finished the block configurations (both SIGNOFF PASS) and about 20 of the 90 mismatch samples after 36 minutes. The tables below are therefore those of the revision before the trim, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
+The resistor trim and the start-up's repair are built, but the whole sign-off of this revision has not yet passed. The last clean-clone run of `.ci/run` passed the unit tests and both block configurations (SIGNOFF PASS), and the whole circuit's table then took 89 minutes on 8 cores and ended in error: the model bench and the trim search at slow_cold ran past signoff's 30 minutes a run, the noise run at tt was killed for memory, and dip_recovery missed at slow_cold, as signoff/pending lists (Design notes, "The sign-off still outgrew CI with the longer steps"). The tables below are therefore those of the revision before the trim, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
 
 giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The judged outputs are those of the product top giabo. The run is `signoff run` on the three configurations of the revision that adds the output-coupling and supply-rejection rows, which ended SIGNOFF PASS on all three in 27.1 minutes on 8 cores, and `.ci/run` on a clean clone of the same revision with an empty HOME, which ended SIGNOFF PASS with the same figures. The logic rows come from Icarus and the flow rows from OpenROAD in the same run. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 
@@ -79,7 +79,7 @@ Five planted faults run in the same sequence, each a patch that signoff applies 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bypass_phase | the bank's filter bypass switches drawn on the wrong phase of FAST | startup_ramp (giabo.toml) |
-| cascode_line | the sink's cascode port tied to vcp instead of vcs at the top level | model_agreement (giabo.toml), since the model's block runs do not see the top level |
+| cascode_line | the sink's cascode port tied to vcp instead of vcs at the top level | main_typical (giabo.toml), IN1 and IN2 read 17.2 uA at tt |
 | logic_load_every_clock | the control register loaded on every TCK edge instead of on TLD | logic_failures (giabo.toml) |
 | trim_rows_reversed | the core's ten tap row lines joined to the logic in reverse order at the top level | trim_reach_up (giabo.toml), on the trimstep bench |
 | layout_dummy_touch | a dummy Rs strip drawn touching an active strip | lvs (giabo_core.toml) |
@@ -93,10 +93,10 @@ The corners, the five crossings of the specification's ranges and the headroom o
 1. synthesises the control logic (`make ctrl`) and checks its gate netlist at transistor level in ngspice,
 2. draws giabo_core and giabo_bank (`make layout`),
 3. runs the unit tests of the project's own measurements (`python3 -m unittest`),
-4. prints signoff/pending, the list of open items (empty at this revision),
+4. prints signoff/pending, the list of open items (at this revision the dip-recovery row at slow_cold),
 5. runs `signoff run` on signoff/giabo_core.toml, signoff/giabo_bank.toml and signoff/giabo.toml.
 
-The whole sequence took 29.5 minutes on 8 cores in a clean clone with an empty HOME, of which the whole circuit's rows took 24.2 minutes and its three planted faults 4.6. The main bench simulates two copies of the circuit (the product top, and a copy whose start-up supply is brought out), which costs about four times one copy in ngspice. JOBS sets the number of cores that signoff uses (`make test JOBS=4`), by default all of them. Only a run whose last line is SIGNOFF PASS is signed off.
+Before the trim, the whole sequence took 29.5 minutes on 8 cores in a clean clone with an empty HOME, of which the whole circuit's rows took 24.2 minutes and its three planted faults 4.6. With the trim's logic it does not yet fit CI's 120 minutes (see "Results"). The main bench simulates two copies of the circuit (the product top, and a copy whose start-up supply is brought out), which costs about four times one copy in ngspice. JOBS sets the number of cores that signoff uses (`make test JOBS=4`), by default all of them. Only a run whose last line is SIGNOFF PASS is signed off.
 
 signoff is the sign-off command of the design machines, installed under /opt/signoff with `signoff` on PATH (version 1.6c here). The project uses it as installed and does not ship it, and no package registry serves it. `$PDK_ROOT` must hold sky130A with its libs.tech (ngspice models) and libs.ref (sky130_fd_sc_hd cells, Liberty and Verilog models). `$FLOW_HOME` must hold OpenROAD-flow-scripts, whose stock Makefile the flow bench calls.
 

@@ -73,7 +73,7 @@ The cascode lines come from diodes that track the devices they bias. vcp, for th
 
 The loop has a second stable state at zero current, so a start-up branch watches it. A sense device compares a 1/16 copy of the unit PMOS current with a weak chain of long NMOS devices (about 0.1 uA). While the loop is off, injectors pull the core's PMOS gate line and the wide branch's cascode line vcq down until the loop conducts. Once the loop conducts and the supply detect's output is high, a timer of 6 to 11 us keeps both filter resistors shorted. The filtered gates then follow their references while these slew, and when the timer runs out the filter settles the last millivolts with its 7 to 10.5 us time constant. Each filter capacitor returns to the rail of its own mirror (the bank's to VDD, the sink's to VSS), so the filtered gates also follow a ramping supply.
 
-The sense and the supply detect stay on after the start, at a fraction of a microamp. The start-up's state is defined at every supply: while the loop does not conduct, or the supply is below the detect level, the timer is held reset, so FAST stays high and the injectors stay armed. Below about 1.2 V the sense's weak chain carries almost nothing, so a leakage copy of the sense device, eight times wider with its gate at VDDS and mirrored four times, holds the sense low until the loop carries a few percent of its current. A supply dip that stops the loop or takes the supply below the detect level therefore ends with a whole bypass, as a start does, and every output is back within 0.2 % of its settled value 50 us after the supply returns from a 5 us dip to 0.4 V or a 20 us dip to 1.0 V (dip_recovery). Every start-up device runs from the core's own supply port VDDS, which the top level ties to VDD. The main bench reads the current of VDDS on its own for the start-up row of "Electrical characteristics".
+The sense and the supply detect stay on after the start, at a fraction of a microamp. While the loop does not conduct, or the supply is below the detect level, the timer is held reset, so FAST stays high and the injectors stay armed. Below about 1.2 V the sense's weak chain carries almost nothing, so a leakage copy of the sense device, eight times wider with its gate at VDDS and mirrored four times, holds the sense low until the loop carries a few percent of its current. A supply dip that stops the loop or takes the supply below the detect level therefore ends with a whole bypass, as a start does, and at tt and fast_hot every output is back within 0.2 % of its settled value 50 us after the supply returns from a 5 us dip to 0.4 V or a 20 us dip to 1.0 V (dip_recovery). At slow_cold the 5 us dip to 0.4 V is not caught: at -20 C the start-up gates cannot switch at 0.4 V, so the timer is not reset, no bypass follows, and the outputs are still 0.76 % low 50 us after the supply returns (see "Known limits"). Every start-up device runs from the core's own supply port VDDS, which the top level ties to VDD. The main bench reads the current of VDDS on its own for the start-up row of "Electrical characteristics".
 
 | Start-up, from the supply crossing 1.62 V on a 1 us ramp | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -284,7 +284,7 @@ The curves are drawn by scripts/plots.py from the runs of `make plots`, which si
 - ITEST reads one replica for IP1 to IP4 and one for IN1 and IN2, so it screens the core, the shared gate lines and the replicas but not each output device. An open output cascode passes the test pin (see "Test mode").
 - The supply detect's level depends on the ramp time and is only meaningful once the loop conducts (see "Start-up").
 - The trim sets the current at the temperature and supply of the search. The constant-gm current keeps its slope over temperature after it (17.4 to 22.8 uA from -20 to 110 C at tt, see "Trim").
-- At sf, -20 C, 1.62 V a 20 us dip to 1.0 V still leaves 0.41 % 50 us after the supply returns, and at fs, 110 C, 1.62 V three devices leave saturation at the untrimmed code ("Corners, crossings and operating points").
+- At slow_cold a 5 us dip of the supply to 0.4 V leaves the timer charged, so the outputs recover without a bypass and are 0.76 % low 50 us after the supply returns, against the 0.2 % of dip_recovery (extracted core, listed in signoff/pending). At sf, -20 C, 1.62 V a 20 us dip to 1.0 V still leaves 0.41 %, and at fs, 110 C, 1.62 V three devices leave saturation at the untrimmed code ("Corners, crossings and operating points").
 - The trimmed error under mismatch is estimated from the test-pin tracking and the pair spread, not from a search on mismatch samples (`make trim-mismatch` was not run for this revision).
 - The sourced outputs keep 6 % of margin on supply rejection (0.378 uA/V at fast_hot against 0.4 uA/V). A larger filter MIM would give more, but it lengthened the start-up error at slow_cold, and deeper mirrors would take the sink feed's headroom at ff, 110 C and 1.62 V (Design notes, "Supply rejection of the sourced outputs lost in extraction").
 - res_high_po has no flicker term in the kit's model, so the sunk outputs' noise is optimistic (see "Noise").

@@ -68,7 +68,7 @@ A narrower injector is no slip, since the injectors are already 0.5 um wide, so 
 test_disturb read 0.052 % on the schematic but 13.4 % on IP1 and about 0.4 % on IP2 to IP4 with the extracted bank (testmux, tt, SEL 4 to 5). The replica's drain RP, which steps by a few hundred millivolts in nanoseconds when the test mux switches it, ran the full width of the cell beside the IP1 and VPR buses: 18 fF to IP1, 19 fF to VPR and 6 fF to the replica's cascode line. A second path ran from the replica's mirror drain into IP4's. RP is now a short met3 line between the replica's own cascodes, the buses are reordered so that the replica's cascode line sits between the rails, and a VDD shield track separates the replica's drain track from the outputs'. RP to IP1 then extracted to nothing, and test_disturb read at most 0.011 % on IP1 to IP4 (testmux, three corners, extracted bank).
 
 ## Choosing the planted model fault
-The model's block runs wire the sink themselves, so a slip in the top level's wiring of the sink shows only as a disagreement between the model and the whole circuit. The most natural slip, the sink's cascode port (named VCN in giabo_sink) tied to vcn instead of vcs, moves nothing: vcn sits only 72 mV above vcs at tt, and the main bench read 19.958 uA on IN1 against 19.958 uA without the slip (three corners, extracted core and bank). Tying the bank's cascode port VCP to vcn stops every sourced output, so the bench gives no figure. The sink's cascode port on vcp (about 0.74 V at tt) left IN1 and IN2 at 12.0 uA at tt, 1.7 uA at tt and 1.62 V and 29.46 uA at fast_hot, and is the planted fault (tests/faults/cascode_line.patch). Its first model run printed no figure, since the bench only compared a circuit whose outputs were all between 10 and 40 uA. The errors are now taken against the model's own functional currents, so a circuit that stays off reads about 100 %, and the fault read 91.4 % at tt (model bench, tt).
+The model's block runs wire the sink themselves, so a slip in the top level's wiring of the sink shows only as a disagreement between the model and the whole circuit. The most natural slip, the sink's cascode port (named VCN in giabo_sink) tied to vcn instead of vcs, moves nothing: vcn sits only 72 mV above vcs at tt, and the main bench read 19.958 uA on IN1 against 19.958 uA without the slip (three corners, extracted core and bank). Tying the bank's cascode port VCP to vcn stops every sourced output, so the bench gives no figure. The sink's cascode port on vcp (about 0.74 V at tt) left IN1 and IN2 at 12.0 uA at tt, 1.7 uA at tt and 1.62 V and 29.46 uA at fast_hot, and is the planted fault (tests/faults/cascode_line.patch). Its first model run printed no figure, since the bench only compared a circuit whose outputs were all between 10 and 40 uA. The errors are now taken against the model's own functional currents, so a circuit that stays off reads about 100 %, and the fault read 91.4 % at tt (model bench, tt). Since the trim the model bench's whole-circuit runs take about 20 minutes each, two a corner, so the fault is now aimed at main_typical, one main run at tt, where IN1 and IN2 read 17.2 uA against 19.4 to 20.6 uA on this revision (main bench on a patched copy, tt).
 
 ## Model bench slips found in its first runs
 - Icarus 13 compared a string variable wrongly in a case statement, so the model testbench took every schedule entry for the wrong kind and stopped with "schedule out of order". The entry kind is now a vector compared with if statements.
@@ -152,3 +152,7 @@ The trimstep figure moved with the step size: 0.214 % at 500 ns, 0.326 % at 100 
 
 ## A deep dip at slow_cold left the timer charged
 The sign-off that timed out had already run the dip row: slow_cold missed it on the extracted core, 0.759 % 50 us after a 5 us dip to 0.4 V, where the schematic runs of the start-up repair had read 0.0025 % at most. At 0.4 V and -20 C the start-up gates cannot switch, so cond and sd stay at the collapsed supply and the timer reset stays low, while the timer node falls only to 0.85 V through the keeper. When the supply returns, that still reads as run out, so no bypass runs and the filtered gates recover slowly (IP1 3.3 uA 1 us after the return, 12.2 uA after 22 us). It is not repaired: the timer needs a reset that works at 0.4 V, and the core's layout with it. The row is on the pending list, and "Corners, crossings and operating points" has the probe run.
+
+## The sign-off still outgrew CI with the longer steps
+A clean-clone `.ci/run` of the revision with the longer steps passed the unit tests and both block configurations, and the whole circuit's table then took 5358 s on 8 cores and ended in error. The model bench's command ran past signoff's 30 minutes at all three corners (two whole-circuit runs of 417 us with ten serial words each), as did the trim search at slow_cold, and the noise run at tt was killed by the kernel at 6.2 GB resident, with 8 jobs and one side run of ours sharing 24 GB. The dip row missed at slow_cold as listed (0.758 %). The main run at fast_hot and 1.62 V was started last and ran alone for about ten minutes. The longer steps cut the short decks (a start-up run from 199 s to 80 s), but the runs that carry serial traffic, where every TCK edge takes tens of fine steps through 1556 transistors of logic, set the length of the whole run.
+The model and trim benches now allow 60 minutes a run, and the cascode_line fault is aimed at main_typical instead of model_agreement, which takes one main run in place of six model runs. Figures that had finished in that run, with core and bank extracted: trim search at tt code 0 with 0.087 % and a supply change of 0.034 %, at fast_hot code -33 with 0.145 %, 0.093 % and 9 steps to the end; trimstep settle 0.497 % at most (slow_cold, to -42), reach 21.86 uA up at slow_cold and 17.90 uA down at fast_hot. The noise deck kept the operating point of each of its six .noise runs, with every device's parameters, and grew by about 0.9 GB a run; it now destroys each run's three plots once the output is read, and peaked at 2.3 GB with the same six figures (4.31303 to 5.38138 nA at tt). The cost of serial traffic and a smaller register are open.
