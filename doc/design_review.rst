@@ -321,7 +321,7 @@ The trim was reviewed before the core was drawn again, by a reviewer who had no 
      - breaks a PLL's bias after a brown-out
      - The sense and the supply detect stay on, at a fraction of their old current (long 0.42 um devices). A leakage copy of the sense device, eight times wider with its gate at VDDS and mirrored four times, holds the sense low at every supply until the loop carries a few percent of its current. The timer is held reset while the loop does not conduct or the supply is below the detect level, so FAST stays high and the injectors stay armed, and a dip ends with a whole bypass, as a start does.
      - New row dip_recovery: the dip bench, a 5 us dip to 0.4 V and a 20 us dip to 1.0 V with 1 us edges, every output 50 us after the supply returns against its settled value; startup_current and supply_current
-     - dip_recovery worst 0.0025 % (slow_cold, schematic, the repair's own runs), and the sign-off run repeats it with the core extracted. At sf, -20 C, 1.62 V the 1.0 V dip still leaves 0.41 %, listed in "Corners, crossings and operating points". The start-up devices draw 0.445 uA at fast_hot, against 0.152 uA before.
+     - dip_recovery worst 0.0025 % (slow_cold, schematic, the repair's own runs). The clean-clone run with core and bank extracted missed it at slow_cold, 0.758 % after the 5 us dip to 0.4 V, because the start-up gates cannot switch at 0.4 V and -20 C and the timer is not reset; the row is on the pending list. At sf, -20 C, 1.62 V the 1.0 V dip still leaves 0.41 %, listed in "Corners, crossings and operating points". The start-up devices draw 0.445 uA at fast_hot, against 0.152 uA before.
    * - D9
      - The datasheet said that vcp's diode runs at about twice the output mirrors' current density, where the netlist said about one and a half times after the diode was widened to 8.2/11 um.
      - misread design

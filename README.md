@@ -110,7 +110,7 @@ Run one bench at one corner while designing:
 
 The model bench (scripts/model_bench.py) fits the real-number model from block runs at each corner and compares it with the whole circuit. The logic bench (scripts/logic_bench.py) runs the self-checking testbench bench/logic_tb.sv and the reset test bench/reset_tb.sv in Icarus. The flow bench (scripts/flow_ctrl.sh) runs giabo_ctrl through the stock OpenROAD flow with flow/config.mk and flow/constraint.sdc into build/flow/ and times it at the slow and fast Liberty corners.
 
-Several runs are made by hand and recorded in "Corners, crossings and operating points", outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. sim/crossings.toml also holds the untrimmed extremes sf_cold and fs_hot, where the trim search and the dip bench are run by hand, and `make trim-mismatch` runs the trim search on 30 mismatch samples at tt (about ten minutes of one core a sample; not run for this revision). `make plots` runs the whole circuit over supply, temperature, time and frequency and redraws the datasheet's curves in doc/, and `make plot-ripple` redraws only the supply-rejection curve from its own run of the supply bench. Both need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
+Several runs are made by hand and recorded in "Corners, crossings and operating points", outside CI: `make oppoints` prints VDS - VDSAT of every MOSFET of the core, cascode bias, bank and sink after start-up at the three corners and five crossings of the specification's ranges; `make crossings` runs the main, start-up, enable, power-down, supply, gm-Rs and test-mux benches at those five crossings; `make noise-shares` prints every instance's share of each output's noise at tt from the schematic and writes the tables to build/signoff/noise_shares/shares.md. sim/crossings.toml also holds the untrimmed extremes sf_cold and fs_hot, where the trim search and the dip bench are run by hand, and `make trim-mismatch` runs the trim search on 30 mismatch samples at tt (about fifteen minutes of one core a sample; 24 of the 30 had finished for this revision, see the datasheet's "Trim"). `make plots` runs the whole circuit over supply, temperature, time and frequency and redraws the datasheet's curves in doc/, and `make plot-ripple` redraws only the supply-rejection curve from its own run of the supply bench. Both need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Files
 

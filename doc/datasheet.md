@@ -141,7 +141,7 @@ The trim code is a signed 7-bit offset from the untrimmed tap (two's complement)
 | TRIM_IN[6:0], from the die's fuses or a configuration register | TEN clear, which includes TRST_N low as in the application |
 | TRIM in the test register | TEN set, in test |
 
-TRIM_IN is decoded without a clock and may change at any time, including after the block has started, as fuse data usually arrive. A change is not treated as a start: the core moves at once and the outputs follow through their filters. After TRIM_IN steps from 0 to either end of the range, every output is within 1 % of its final value 50 us later. A die may also power up with its fused code, and the start-up rows hold with TRIM_IN at either end.
+TRIM_IN is decoded without a clock and may change at any time, including after the block has started, as fuse data usually arrive. A change is not treated as a start: the core moves at once and the outputs follow through their filters. After TRIM_IN steps from 0 to either end of the range, every output is within 1 % of its final value 50 us later (0.50 % at most, slow_cold, step to -42, trimstep bench in the last clean-clone run, core and bank extracted). A die may also power up with its fused code, and the start-up rows hold with TRIM_IN at either end.
 
 ### Production trim
 
@@ -165,9 +165,9 @@ ITEST is read 40 us after each load, because the filters take 7 to 10.5 us a tim
 | sf, -20 C, 1.62 V, high R and C | +33 | 7 | 0.53 % | 0.01 % | 4 |
 | fs, 110 C, 1.98 V, low R and C | -37 | 7 | 0.03 % | 0.13 % | 5 |
 
-The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
+The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. In the last clean-clone run it found code 0 at tt (0.087 %, supply change 0.034 %) and -33 at fast_hot (0.145 %, 0.093 %, 9 steps from the end), and the search at slow_cold ran past signoff's 30 minutes a run before it could finish. The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
 
-Under mismatch the trimmed error of an output adds its ratio to the sourced replica on ITEST, which the search trims, to the quantisation. The testtrack bench holds ITEST within 1.03 % of IP1 and IN1 over 30 samples at tt, and the worst pair of outputs has a sigma of 0.43 % (sign-off run of the revision before the trim).
+Under mismatch the trimmed error of an output adds its ratio to the sourced replica on ITEST, which the search trims, to the quantisation. `make trim-mismatch` ran the search on mismatch samples at tt, core and bank extracted, and 24 of its 30 samples had finished when this revision was written. The worst output's error against 20 uA after the search averaged 0.58 % with a sigma of 0.29 % and reached 1.39 % at most (nominal tt: 0.087 %), with codes from -3 to +2. The change from 1.62 to 1.98 V at the code found stayed within 0.07 % in all but one sample, which read 2.39 % (sample 12): all six outputs were 2.4 % lower at 1.62 V than at 1.8 V. Its cause was not traced (see "Known limits").
 
 ### Output against temperature after a trim at 27 C
 
@@ -285,7 +285,7 @@ The curves are drawn by scripts/plots.py from the runs of `make plots`, which si
 - The supply detect's level depends on the ramp time and is only meaningful once the loop conducts (see "Start-up").
 - The trim sets the current at the temperature and supply of the search. The constant-gm current keeps its slope over temperature after it (17.4 to 22.8 uA from -20 to 110 C at tt, see "Trim").
 - At slow_cold a 5 us dip of the supply to 0.4 V leaves the timer charged, so the outputs recover without a bypass and are 0.76 % low 50 us after the supply returns, against the 0.2 % of dip_recovery (extracted core, listed in signoff/pending). At sf, -20 C, 1.62 V a 20 us dip to 1.0 V still leaves 0.41 %, and at fs, 110 C, 1.62 V three devices leave saturation at the untrimmed code ("Corners, crossings and operating points").
-- The trimmed error under mismatch is estimated from the test-pin tracking and the pair spread, not from a search on mismatch samples (`make trim-mismatch` was not run for this revision).
+- Under mismatch the trim search left the worst output within 1.39 % of 20 uA in 24 samples at tt, and one of them lost 2.4 % of every output at 1.62 V at its code (2.39 % from 1.62 to 1.98 V, against 1 % for the trim's supply change). Its cause was not traced.
 - The sourced outputs keep 6 % of margin on supply rejection (0.378 uA/V at fast_hot against 0.4 uA/V). A larger filter MIM would give more, but it lengthened the start-up error at slow_cold, and deeper mirrors would take the sink feed's headroom at ff, 110 C and 1.62 V (Design notes, "Supply rejection of the sourced outputs lost in extraction").
 - res_high_po has no flicker term in the kit's model, so the sunk outputs' noise is optimistic (see "Noise").
 - The model holds the outputs at zero below 1.62 V and leaves the cascode lines' noise out.

@@ -156,3 +156,6 @@ The sign-off that timed out had already run the dip row: slow_cold missed it on 
 ## The sign-off still outgrew CI with the longer steps
 A clean-clone `.ci/run` of the revision with the longer steps passed the unit tests and both block configurations, and the whole circuit's table then took 5358 s on 8 cores and ended in error. The model bench's command ran past signoff's 30 minutes at all three corners (two whole-circuit runs of 417 us with ten serial words each), as did the trim search at slow_cold, and the noise run at tt was killed by the kernel at 6.2 GB resident, with 8 jobs and one side run of ours sharing 24 GB. The dip row missed at slow_cold as listed (0.758 %). The main run at fast_hot and 1.62 V was started last and ran alone for about ten minutes. The longer steps cut the short decks (a start-up run from 199 s to 80 s), but the runs that carry serial traffic, where every TCK edge takes tens of fine steps through 1556 transistors of logic, set the length of the whole run.
 The model and trim benches now allow 60 minutes a run, and the cascode_line fault is aimed at main_typical instead of model_agreement, which takes one main run in place of six model runs. Figures that had finished in that run, with core and bank extracted: trim search at tt code 0 with 0.087 % and a supply change of 0.034 %, at fast_hot code -33 with 0.145 %, 0.093 % and 9 steps to the end; trimstep settle 0.497 % at most (slow_cold, to -42), reach 21.86 uA up at slow_cold and 17.90 uA down at fast_hot. The noise deck kept the operating point of each of its six .noise runs, with every device's parameters, and grew by about 0.9 GB a run; it now destroys each run's three plots once the output is read, and peaked at 2.3 GB with the same six figures (4.31303 to 5.38138 nA at tt). The cost of serial traffic and a smaller register are open.
+
+## One trimmed mismatch sample lost 2.4 % at 1.62 V
+`make trim-mismatch` (core and bank extracted, tt) had finished 24 of its 30 samples when this revision was written. Every search kept a code between -3 and +2, and the worst output's error averaged 0.58 % (sigma 0.29 %, at most 1.39 %). In sample 12 (code +2) all six outputs read 2.4 % lower at 1.62 V than at 1.8 V, 40 us after the supply step, while at 1.98 V they moved by 0.04 %; the other samples moved by 0.07 % at most. A drop shared by every output points at the core or at a start-up event on the step from 1.8 to 1.62 V rather than at a mirror, but the sample was not rerun with probes, so the cause is open. No CI row covers it, since trim_supply_change is judged at the three corners without mismatch.
