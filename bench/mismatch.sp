@@ -19,7 +19,7 @@ vtld tld_d 0 0
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)
-tran 100n 150u 0 500n
+tran 100n 150u 0 250n
 
 * settled window, sunk currents taken positive
 * A failed measure keeps any old value, so each result is zeroed first and then fails the range check.

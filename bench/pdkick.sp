@@ -54,7 +54,7 @@ vtld tld_d 0 pwl(0 0 65u 0 65.001u {vdd} 66u {vdd} 66.001u 0 115u 0 115.001u {vd
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7) i(vvdd)
-tran 50n 320u 0 500n
+tran 50n 320u 0 250n
 
 * power-down current, the whole supply with every output off
 meas tran idd_pd avg i(vvdd) from=100u to=110u

@@ -491,7 +491,7 @@ def whole_deck(code):
         "",
         ".control",
         "save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)",
-        f"tran 100n {stop:g}u 0 1u",
+        f"tran 100n {stop:g}u",
         "let tfinal = vecmax(time)",
         'echo "measured tfinal $&tfinal"',
     ]

@@ -426,8 +426,7 @@ class PdkickBench(BenchTestCase):
             100 * abs((1 + tail_kick * math.exp(-50e-6 / self.tau)) / self.final(tail_kick) - 1)
             for tail_kick in self.tails_kick
         ]
-        # The deck steps up to 500 ns, which reads the stand-in's decay within 0.1 %.
-        self.assertFigures(self.nominal, "kick_settle_pct", expected, rel=1e-3)
+        self.assertFigures(self.nominal, "kick_settle_pct", expected, rel=5e-4)
 
     def test_output_below_range_before_power_down_gives_no_figure(self):
         self.assertNoFigure(self.before_low, self.figures)
@@ -579,8 +578,7 @@ class MismatchBench(BenchTestCase):
                     100 * abs((1 + tail * math.exp(-read / self.tau)) / (1 + tail * mean_decay(140e-6, 150e-6, self.tau)) - 1)
                     for tail in self.tails
                 ]
-                # steps of up to 500 ns, as in the pdkick deck
-                self.assertFigures(run, "settle_pct", expected, rel=1e-3)
+                self.assertFigures(run, "settle_pct", expected, rel=5e-4)
 
     def test_output_below_range_gives_no_figure(self):
         self.assertNoFigure(self.low, [f"d_{first}_{second}" for first, second in self.pairs] + ["settle_pct"])

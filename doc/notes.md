@@ -145,10 +145,10 @@ The first coresteps deck started its smallest step at 1 % and only lowered it, s
 
 ## Settled stretches ran at the print step
 The sign-off of the trim's revision timed out in CI: the whole circuit's rows alone took 86 minutes (5164 s) on 8 cores, and the planted faults did not finish. The run folders of that sign-off, rerun by hand with ngspice's counters, showed where the time went. Every deck stepped at its print step at most (20 to 100 ns), because ngspice takes that as the largest step when none is given, so a 300 us start-up run made 6330 time points where its settled stretches need few. A point costs about 30 ms on one copy of the circuit, and most of that is giabo_ctrl's 1556 transistors, which sit still in most decks. A mismatch sample took 52 s with the logic and 10 s with the logic's outputs held by sources (a profiling run only, never a bench).
-The start-up, mismatch, enable, power-down, dip, trimstep, supply, noise, stability and test-tracking decks, the trim search, the gm-Rs bench and the model bench's whole-circuit runs now give a largest step of 500 ns or 1 us. The start-up deck's supply ramp has a corner every tenth of its length, which holds the steps to 100 ns through the 1 us ramp, so the supply at the detect crossing is still read within 1 mV (known-answer test). Runs at tt, core and bank extracted, against the same decks at their old steps: the mismatch sample took 858 time points instead of 1939, with the same pair differences within 0.0002 % and start-up errors of 0.013 % against 0.017 %; the supply, noise, stability and gm-Rs figures agreed to five digits or more; the enable errors read 0.0080 % against 0.0068 %; the trim search found the same code (0) with 0.068 % against 0.050 %; the test-pin tracking read 0.0106 % against 0.0106 %; the start-up errors (without bypass, see below) read 0.0027 % and 0.0087 % against 0.0029 % and 0.0098 % at 50 ns. The enable deck's first reads were 200 ns averages, which hold no time point at 1 us steps and read zero without an error; they are now read at the point. The main deck keeps 20 ns, since its coupling windows are 100 ns long, and testmux keeps 100 ns, since its disturbance is a peak (0.054 % against 0.043 % with 1 us steps). The known-answer tests of the mismatch and power-down decks read the stand-in's decay within 0.1 % at the new steps, and their tolerance went from 0.05 % to 0.1 %.
+The start-up, enable, dip, trimstep, supply, noise, stability and test-tracking decks, the trim search and the gm-Rs bench now give a largest step of 500 ns or 1 us, and the mismatch and power-down decks 250 ns. The model bench keeps its steps, since its whole-circuit runs were not compared at longer ones. The start-up deck's supply ramp has a corner every tenth of its length, which holds the steps to 100 ns through the 1 us ramp, so the supply at the detect crossing is still read within 1 mV (known-answer test). Runs at tt, core and bank extracted, against the same decks at their old steps: the mismatch sample took 858 time points instead of 1939, with the same pair differences within 0.0002 % and start-up errors of 0.013 % against 0.017 %; the supply, noise, stability and gm-Rs figures agreed to five digits or more; the enable errors read 0.0080 % against 0.0068 %; the trim search found the same code (0) with 0.068 % against 0.050 %; the test-pin tracking read 0.0106 % against 0.0106 %; the start-up errors (without bypass, see below) read 0.0027 % and 0.0087 % against 0.0029 % and 0.0098 % at 50 ns. The enable deck's first reads were 200 ns averages, which hold no time point at 1 us steps and read zero without an error; they are now read at the point. The main deck keeps 20 ns, since its coupling windows are 100 ns long, and testmux keeps 100 ns, since its disturbance is a peak (0.054 % against 0.043 % with 1 us steps). At 500 ns the known-answer tests of the mismatch and power-down decks read the stand-in's decay 0.05 to 0.06 % off, outside their 0.05 % tolerance, so those two decks step at 250 ns, where the tests pass unchanged. The real circuit was compared at 100 and 500 ns for these decks, not at 250 ns.
 
 ## Bypass froze a slow settling tail
-The trimstep figure moved with the step size: 0.214 % at 500 ns, 0.326 % at 100 ns, 0.453 % at 50 ns and 0.481 % at 20 ns (tt, TRIM_IN to -42, extracted core and bank). Without `.options bypass=1` the same deck read 0.215 % at 20 ns and at 500 ns. Bypass skips a device whose voltages moved less than its tolerance since it was last evaluated, so at fine steps the devices of a slowly settling node were held at stale currents and the tail read late. It had been set in eight decks for speed (see above, where it had also halved the main deck's coupling charge), but at the new steps it saves about 5 % (a mismatch sample took 52 s with it and 55 s without). It is now set nowhere, and every figure of the decks that had it was taken again in the whole sign-off.
+The trimstep figure moved with the step size: 0.214 % at 500 ns, 0.326 % at 100 ns, 0.453 % at 50 ns and 0.481 % at 20 ns (tt, TRIM_IN to -42, extracted core and bank). Without `.options bypass=1` the same deck read 0.215 % at 20 ns and at 500 ns. Bypass skips a device whose voltages moved less than its tolerance since it was last evaluated, so at fine steps the devices of a slowly settling node were held at stale currents and the tail read late. It had been set in eight decks for speed (see above, where it had also halved the main deck's coupling charge), but at the new steps it saves about 5 % (a mismatch sample took 52 s with it and 55 s without). It is now set nowhere. The decks that had it were run again in the clean-clone run that followed, except where that run ended in error (see the next entry).
 
 ## A deep dip at slow_cold left the timer charged
 The sign-off that timed out had already run the dip row: slow_cold missed it on the extracted core, 0.759 % 50 us after a 5 us dip to 0.4 V, where the schematic runs of the start-up repair had read 0.0025 % at most. At 0.4 V and -20 C the start-up gates cannot switch, so cond and sd stay at the collapsed supply and the timer reset stays low, while the timer node falls only to 0.85 V through the keeper. When the supply returns, that still reads as run out, so no bypass runs and the filtered gates recover slowly (IP1 3.3 uA 1 us after the return, 12.2 uA after 22 us). It is not repaired: the timer needs a reset that works at 0.4 V, and the core's layout with it. The row is on the pending list, and "Corners, crossings and operating points" has the probe run.
