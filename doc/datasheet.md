@@ -1,6 +1,6 @@
 # Giabo datasheet
 
-Giabo is a constant-gm bias generator for the PLLs and clock buffers of an accelerator die, on SKY130 (sky130A, 1.8 V devices). A self-biased beta multiplier with K = 4 sets a core current whose transconductance tracks 1/Rs, where Rs is a res_high_po resistor at the source of the wide PMOS in its own n-well. A cascoded PMOS mirror bank behind an RC filter sources four 20 uA outputs (IP1 to IP4), and a cascoded, degenerated NMOS mirror fed from the bank's unfiltered gate sinks two more (IN1, IN2). Each output sees exactly one filter pole, at 15 to 22 kHz over the corners. A start-up branch on its own supply port starts the loop from zero supply and then draws about 0.15 uA. Rs is a fixed part and 79 trim segments with a tap selector, so the absolute current is trimmed to 20 uA per die through a signed 7-bit code, from the static input TRIM_IN in the application or from the serial register in test. A 13-bit serial register, loaded by a production tester, also steers a 1:1 replica of the sourced or of the sunk outputs to the test pin ITEST, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
+Giabo is a constant-gm bias generator for the PLLs and clock buffers of an accelerator die, on SKY130 (sky130A, 1.8 V devices). A self-biased beta multiplier with K = 4 sets a core current whose transconductance tracks 1/Rs, where Rs is a res_high_po resistor at the source of the wide PMOS in its own n-well. A cascoded PMOS mirror bank behind an RC filter sources four 20 uA outputs (IP1 to IP4), and a cascoded, degenerated NMOS mirror fed from the bank's unfiltered gate sinks two more (IN1, IN2). Each output sees exactly one filter pole, at 15 to 22 kHz over the corners. A start-up branch on its own supply port starts the loop from zero supply and then draws under 0.5 uA. Rs is a fixed part and 79 trim segments with a tap selector, so the absolute current is trimmed to 20 uA per die through a signed 7-bit code, from the static input TRIM_IN in the application or from the serial register in test. A 13-bit serial register, loaded by a production tester, also steers a 1:1 replica of the sourced or of the sunk outputs to the test pin ITEST, powers the block down for a quiescent-current test, or holds the core at zero current to retrigger start-up.
 
 Figures in this datasheet come from these runs:
 
@@ -15,6 +15,8 @@ Figures in this datasheet come from these runs:
 | open cascode | the whole circuit as in the sign-off run, testmux bench at slow_cold, and a copy of its deck with one output cascode opened (see "Test mode") | `signoff sim signoff/giabo.toml testmux --corner slow_cold`, then `ngspice -b run.sp` on the edited copy |
 | trim extremes | the trim bench at sf, -20 C, 1.62 V and fs, 110 C, 1.98 V, core and bank extracted | `signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot` |
 | trim, schematic | the trim bench at the three corners from schematics, with the tap switches of standard VT that the trim's review replaced | `signoff sim signoff/giabo.toml trim --schematic` |
+
+The tables of "Electrical characteristics", "Start-up", "Enable, power-down and retrigger", "Test mode", "Supply rejection" and "Noise" give the sign-off run of the revision before the trim, except where a row names a later run.
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 110 C, resistors and capacitors low).
 
@@ -183,7 +185,7 @@ A constant-gm current keeps its temperature slope after the trim, which sets onl
 | current per volt of supply ripple, greatest from 1 kHz to 1 MHz | at most 0.4 uA/V | 0.337 uA/V | 0.353 uA/V | 0.378 uA/V | sign-off run, supply bench |
 | charge from a 0.5 V, 1 ns step on another output's pin | at most 1 fC | 0.256 fC | 0.232 fC | 0.302 fC | sign-off run, main bench |
 | supply current, less the delivered outputs | at most 100 uA at tt | 92.8 uA | 65.4 uA | 138.0 uA | sign-off run, main bench |
-| start-up devices, after the start | at most 1 uA | 0.142 uA | 0.111 uA | 0.152 uA | sign-off run, main bench |
+| start-up devices, after the start | at most 1 uA | at most 0.45 uA | at most 0.45 uA | at most 0.45 uA | main bench in the clean-clone run of the trim's revision, which recorded the worst of the three corners only (Design notes, "The whole sign-off outgrew CI's limit") |
 | gm Rs of the unit PMOS, change from tt, worst over -20, 27 and 110 C | within 10 % | -0.53 % | -0.71 % | -1.47 % | sign-off run, gmrs bench |
 | core loop gain | at most -2 dB | -5.28 dB | -5.48 dB | -5.11 dB | sign-off run, stability bench |
 | output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 5.34 nA | 4.47 nA | 6.65 nA | sign-off run, noise bench |
@@ -256,6 +258,8 @@ The model bench (scripts/model_bench.py) fits every parameter at the corner from
 | core current change per kelvin | | 0.21 % | 0.33 % | 0.11 % | model parameters, extracted core |
 | filter time constant, sourced and sunk | | 8.3, 8.7 us | 9.4, 10.4 us | 7.3, 7.2 us | model parameters, extracted bank |
 | noise of IP1 and IN1 | | 4.24, 5.31 nA | 3.59, 4.44 nA | 5.25, 6.61 nA | model, from block .noise runs |
+
+Every figure of this table, the agreement included, is of the model and the circuit before the trim. The model bench of this revision, with the trim ends described above, ran past its time in the last clean-clone run recorded in the Design notes ("The sign-off still outgrew CI with the longer steps"), so no figure of the present model's agreement with the present circuit is recorded.
 
 The model's noise is an estimate from .noise runs of the blocks. It leaves out the noise of the cascode lines vcn, vcp and vcs and reads 1 to 4 % below the noise bench on the whole extracted circuit. Below 1.62 V the model holds every output at zero, while the circuit conducts from about 0.9 V on a slow ramp. The model's mirror ratios do not move with temperature.
 
