@@ -21,7 +21,7 @@ Operation, the pins, the test register and its timing are described in the Giabo
 
 ## Results
 
-The resistor trim and the start-up's repair are built, but the whole sign-off of this revision has not yet passed. The last clean-clone run of `.ci/run` passed the unit tests and both block configurations (SIGNOFF PASS), and the whole circuit's table then took 89 minutes on 8 cores and ended in error: the model bench and the trim search at slow_cold ran past signoff's 30 minutes a run, the noise run at tt was killed for memory, and dip_recovery missed at slow_cold, as signoff/pending lists (Design notes, "The sign-off still outgrew CI with the longer steps"). The tables below are therefore those of the revision before the trim, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
+The resistor trim and the start-up's repair are built. CI passed the circuit of this revision in 100 minutes when it landed and kept none of its figures. The last clean-clone run of `.ci/run` here passed the unit tests and both block configurations (SIGNOFF PASS), and the whole circuit's configuration then ended SIGNOFF FAIL after 173 minutes on 8 cores: the test-mux runs ran past signoff's 30 minutes at all three corners, and dip_recovery missed at slow_cold, as signoff/pending lists (Design notes, "The test-mux runs timed out in the clean-clone sign-off"). The tables below are therefore those of the revision before the trim, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
 
 giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The judged outputs are those of the product top giabo. The run is `signoff run` on the three configurations of the revision that adds the output-coupling and supply-rejection rows, which ended SIGNOFF PASS on all three in 27.1 minutes on 8 cores, and `.ci/run` on a clean clone of the same revision with an empty HOME, which ended SIGNOFF PASS with the same figures. The logic rows come from Icarus and the flow rows from OpenROAD in the same run. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 

@@ -167,7 +167,7 @@ ITEST is read 40 us after each load, because the filters take 7 to 10.5 us a tim
 | sf, -20 C, 1.62 V, high R and C | +33 | 7 | 0.53 % | 0.01 % | 4 |
 | fs, 110 C, 1.98 V, low R and C | -37 | 7 | 0.03 % | 0.13 % | 5 |
 
-The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. In the last clean-clone run it found code 0 at tt (0.087 %, supply change 0.034 %) and -33 at fast_hot (0.145 %, 0.093 %, 9 steps from the end), and the search at slow_cold ran past signoff's 30 minutes a run before it could finish. The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
+The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. In the clean-clone run of the present revision (Design notes, "The test-mux runs timed out in the clean-clone sign-off") it left the worst output 0.087 % from 20 uA at tt (code 0, supply change 0.034 %), 0.43 % at slow_cold (7 steps from the end, 0.11 %) and 0.145 % at fast_hot (code -33, 0.093 %, 9 steps from the end). The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
 
 Under mismatch the trimmed error of an output adds its ratio to the sourced replica on ITEST, which the search trims, to the quantisation. `make trim-mismatch` ran the search on mismatch samples at tt, core and bank extracted, and 24 of its 30 samples had finished when this revision was written. The worst output's error against 20 uA after the search averaged 0.58 % with a sigma of 0.29 % and reached 1.39 % at most (nominal tt: 0.087 %), with codes from -3 to +2. The change from 1.62 to 1.98 V at the code found stayed within 0.07 % in all but one sample, which read 2.39 % (sample 12): all six outputs were 2.4 % lower at 1.62 V than at 1.8 V. Its cause was not traced (see "Known limits").
 
@@ -185,7 +185,7 @@ A constant-gm current keeps its temperature slope after the trim, which sets onl
 | current per volt of supply ripple, greatest from 1 kHz to 1 MHz | at most 0.4 uA/V | 0.337 uA/V | 0.353 uA/V | 0.378 uA/V | sign-off run, supply bench |
 | charge from a 0.5 V, 1 ns step on another output's pin | at most 1 fC | 0.256 fC | 0.232 fC | 0.302 fC | sign-off run, main bench |
 | supply current, less the delivered outputs | at most 100 uA at tt | 92.8 uA | 65.4 uA | 138.0 uA | sign-off run, main bench |
-| start-up devices, after the start | at most 1 uA | at most 0.45 uA | at most 0.45 uA | at most 0.45 uA | main bench in the clean-clone run of the trim's revision, which recorded the worst of the three corners only (Design notes, "The whole sign-off outgrew CI's limit") |
+| start-up devices, after the start | at most 1 uA | 0.271 uA | 0.195 uA | 0.450 uA | main bench in the clean-clone run of the present revision (Design notes, "The test-mux runs timed out in the clean-clone sign-off") |
 | gm Rs of the unit PMOS, change from tt, worst over -20, 27 and 110 C | within 10 % | -0.53 % | -0.71 % | -1.47 % | sign-off run, gmrs bench |
 | core loop gain | at most -2 dB | -5.28 dB | -5.48 dB | -5.11 dB | sign-off run, stability bench |
 | output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 5.34 nA | 4.47 nA | 6.65 nA | sign-off run, noise bench |
@@ -252,14 +252,14 @@ The model bench (scripts/model_bench.py) fits every parameter at the corner from
 
 | Model | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| worst output or ITEST error against the transistors | within 3 % | 0.113 % | 0.268 % | 0.178 % | sign-off run, model bench |
+| worst output or ITEST error against the transistors | within 3 % | 0.304 % | 0.424 % | 1.125 % | model bench in the clean-clone run of the present revision (Design notes, "The test-mux runs timed out in the clean-clone sign-off") |
 | core branch current at 1.8 V | | 10.05 uA | 7.12 uA | 14.87 uA | model parameters, extracted core |
 | core current change per volt | | 0.66 % | 0.74 % | 1.01 % | model parameters, extracted core |
 | core current change per kelvin | | 0.21 % | 0.33 % | 0.11 % | model parameters, extracted core |
 | filter time constant, sourced and sunk | | 8.3, 8.7 us | 9.4, 10.4 us | 7.3, 7.2 us | model parameters, extracted bank |
 | noise of IP1 and IN1 | | 4.24, 5.31 nA | 3.59, 4.44 nA | 5.25, 6.61 nA | model, from block .noise runs |
 
-Every figure of this table, the agreement included, is of the model and the circuit before the trim. The model bench of this revision, with the trim ends described above, ran past its time in the last clean-clone run recorded in the Design notes ("The sign-off still outgrew CI with the longer steps"), so no figure of the present model's agreement with the present circuit is recorded.
+The agreement row is of the present model and circuit, with the trim ends described above. The worst case is the sourced outputs at fast_hot with code +37 and 1.98 V, where the model reads 47.23 uA against the transistors' 47.76 uA. The other rows are of the model before the trim.
 
 The model's noise is an estimate from .noise runs of the blocks. It leaves out the noise of the cascode lines vcn, vcp and vcs and reads 1 to 4 % below the noise bench on the whole extracted circuit. Below 1.62 V the model holds every output at zero, while the circuit conducts from about 0.9 V on a slow ramp. The model's mirror ratios do not move with temperature.
 
