@@ -10,7 +10,10 @@ ven en_d vdd 0
 * register clear released at 5 us
 vtrst trst_d 0 pwl(0 0 5u 0 5.001u {vdd})
 
-* fourteen TCK pulses for each word, rising at n + 0.5 us
+* thirteen shift pulses and one load pulse for each word, rising at n + 0.5 us. The words that clear
+* PD and KICK are shifted in right after the word before them loads (66.5 to 78.5 us and 186.5 to
+* 198.5 us), so no TCK edge falls in the power-down and kick reads at 100 to 110 us and 200 to 210 us:
+* the register's clock current is no part of the quiescent current.
 vtck tck_d 0 pwl(0 0 52u 0
 + 52.5u 0 52.501u {vdd} 53u {vdd} 53.001u 0 53.5u 0 53.501u {vdd} 54u {vdd} 54.001u 0
 + 54.5u 0 54.501u {vdd} 55u {vdd} 55.001u 0 55.5u 0 55.501u {vdd} 56u {vdd} 56.001u 0
@@ -19,13 +22,13 @@ vtck tck_d 0 pwl(0 0 52u 0
 + 60.5u 0 60.501u {vdd} 61u {vdd} 61.001u 0 61.5u 0 61.501u {vdd} 62u {vdd} 62.001u 0
 + 62.5u 0 62.501u {vdd} 63u {vdd} 63.001u 0 63.5u 0 63.501u {vdd} 64u {vdd} 64.001u 0
 + 64.5u 0 64.501u {vdd} 65u {vdd} 65.001u 0 65.5u 0 65.501u {vdd} 66u {vdd} 66.001u 0
-+ 102.5u 0 102.501u {vdd} 103u {vdd} 103.001u 0 103.5u 0 103.501u {vdd} 104u {vdd} 104.001u 0
-+ 104.5u 0 104.501u {vdd} 105u {vdd} 105.001u 0 105.5u 0 105.501u {vdd} 106u {vdd} 106.001u 0
-+ 106.5u 0 106.501u {vdd} 107u {vdd} 107.001u 0 107.5u 0 107.501u {vdd} 108u {vdd} 108.001u 0
-+ 108.5u 0 108.501u {vdd} 109u {vdd} 109.001u 0 109.5u 0 109.501u {vdd} 110u {vdd} 110.001u 0
-+ 110.5u 0 110.501u {vdd} 111u {vdd} 111.001u 0 111.5u 0 111.501u {vdd} 112u {vdd} 112.001u 0
-+ 112.5u 0 112.501u {vdd} 113u {vdd} 113.001u 0 113.5u 0 113.501u {vdd} 114u {vdd} 114.001u 0
-+ 114.5u 0 114.501u {vdd} 115u {vdd} 115.001u 0 115.5u 0 115.501u {vdd} 116u {vdd} 116.001u 0
++ 66.5u 0 66.501u {vdd} 67u {vdd} 67.001u 0 67.5u 0 67.501u {vdd} 68u {vdd} 68.001u 0
++ 68.5u 0 68.501u {vdd} 69u {vdd} 69.001u 0 69.5u 0 69.501u {vdd} 70u {vdd} 70.001u 0
++ 70.5u 0 70.501u {vdd} 71u {vdd} 71.001u 0 71.5u 0 71.501u {vdd} 72u {vdd} 72.001u 0
++ 72.5u 0 72.501u {vdd} 73u {vdd} 73.001u 0 73.5u 0 73.501u {vdd} 74u {vdd} 74.001u 0
++ 74.5u 0 74.501u {vdd} 75u {vdd} 75.001u 0 75.5u 0 75.501u {vdd} 76u {vdd} 76.001u 0
++ 76.5u 0 76.501u {vdd} 77u {vdd} 77.001u 0 77.5u 0 77.501u {vdd} 78u {vdd} 78.001u 0
++ 78.5u 0 78.501u {vdd} 79u {vdd} 79.001u 0 115.5u 0 115.501u {vdd} 116u {vdd} 116.001u 0
 + 172.5u 0 172.501u {vdd} 173u {vdd} 173.001u 0 173.5u 0 173.501u {vdd} 174u {vdd} 174.001u 0
 + 174.5u 0 174.501u {vdd} 175u {vdd} 175.001u 0 175.5u 0 175.501u {vdd} 176u {vdd} 176.001u 0
 + 176.5u 0 176.501u {vdd} 177u {vdd} 177.001u 0 177.5u 0 177.501u {vdd} 178u {vdd} 178.001u 0
@@ -33,13 +36,13 @@ vtck tck_d 0 pwl(0 0 52u 0
 + 180.5u 0 180.501u {vdd} 181u {vdd} 181.001u 0 181.5u 0 181.501u {vdd} 182u {vdd} 182.001u 0
 + 182.5u 0 182.501u {vdd} 183u {vdd} 183.001u 0 183.5u 0 183.501u {vdd} 184u {vdd} 184.001u 0
 + 184.5u 0 184.501u {vdd} 185u {vdd} 185.001u 0 185.5u 0 185.501u {vdd} 186u {vdd} 186.001u 0
-+ 202.5u 0 202.501u {vdd} 203u {vdd} 203.001u 0 203.5u 0 203.501u {vdd} 204u {vdd} 204.001u 0
-+ 204.5u 0 204.501u {vdd} 205u {vdd} 205.001u 0 205.5u 0 205.501u {vdd} 206u {vdd} 206.001u 0
-+ 206.5u 0 206.501u {vdd} 207u {vdd} 207.001u 0 207.5u 0 207.501u {vdd} 208u {vdd} 208.001u 0
-+ 208.5u 0 208.501u {vdd} 209u {vdd} 209.001u 0 209.5u 0 209.501u {vdd} 210u {vdd} 210.001u 0
-+ 210.5u 0 210.501u {vdd} 211u {vdd} 211.001u 0 211.5u 0 211.501u {vdd} 212u {vdd} 212.001u 0
-+ 212.5u 0 212.501u {vdd} 213u {vdd} 213.001u 0 213.5u 0 213.501u {vdd} 214u {vdd} 214.001u 0
-+ 214.5u 0 214.501u {vdd} 215u {vdd} 215.001u 0 215.5u 0 215.501u {vdd} 216u {vdd} 216.001u 0)
++ 186.5u 0 186.501u {vdd} 187u {vdd} 187.001u 0 187.5u 0 187.501u {vdd} 188u {vdd} 188.001u 0
++ 188.5u 0 188.501u {vdd} 189u {vdd} 189.001u 0 189.5u 0 189.501u {vdd} 190u {vdd} 190.001u 0
++ 190.5u 0 190.501u {vdd} 191u {vdd} 191.001u 0 191.5u 0 191.501u {vdd} 192u {vdd} 192.001u 0
++ 192.5u 0 192.501u {vdd} 193u {vdd} 193.001u 0 193.5u 0 193.501u {vdd} 194u {vdd} 194.001u 0
++ 194.5u 0 194.501u {vdd} 195u {vdd} 195.001u 0 195.5u 0 195.501u {vdd} 196u {vdd} 196.001u 0
++ 196.5u 0 196.501u {vdd} 197u {vdd} 197.001u 0 197.5u 0 197.501u {vdd} 198u {vdd} 198.001u 0
++ 198.5u 0 198.501u {vdd} 199u {vdd} 199.001u 0 215.5u 0 215.501u {vdd} 216u {vdd} 216.001u 0)
 
 * words bit 12 first, eight zeros (TEN and TRIM) ahead of {KICK, PD, SEL}: 01000 (PD) at 65.5 us, 00000 at 115.5 us,
 * 10000 (KICK) at 185.5 us, 00000 at 215.5 us

@@ -31,6 +31,9 @@ bn2 IN2 VSS i = output(final6, pd6, kick6, tail_pd6, tail_kick6, before6, restar
 btest VDD ITEST i = (time >= 65.5u) && (time < 115.5u) ? pd7 : (time >= 185.5u) && (time < 215.5u) ? kick7 : 0
 bquiet VDD VSS i = (time >= 65.5u) && (time < 115.5u) ? quiet_pd : quiet
 
+* the register's clock, 0.5 uA from VDD while TCK is high, which a quiescent read must leave out
+bclock VDD VSS i = v(TCK, VSS) > 0.5*v(VDD, VSS) ? 0.5u : 0
+
 * start-up supply, which the supply current must include
 bstart VDDS VSS i = (time >= 65.5u) && (time < 115.5u) ? start_pd : start
 

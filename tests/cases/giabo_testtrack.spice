@@ -87,6 +87,8 @@ btest VDD ITEST i = v(on)*(replica(v(code), 1, {final1}, {track1}, {flip1}, {sta
 + + replica(v(code), 4, {final4}, {track4}, {flip4}, {start4}, {stop4})
 + - replica(v(code), 5, {final5}, {track5}, {flip5}, {start5}, {stop5})
 + - replica(v(code), 6, {final6}, {track6}, {flip6}, {start6}, {stop6}))
+* clock feedthrough, 1 uA into the test pin while TCK is high, which a tracking read must leave out
+bclock VDD ITEST i = v(TCK, VSS) > 0.5*v(VDD, VSS) ? 1u : 0
 bhalt halted VSS i = time > {halt} ? sqrt(-1) : 0
 rhalted halted VSS 1k
 rgate VGN VSS 1meg

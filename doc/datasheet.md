@@ -104,7 +104,7 @@ EN low, PD set or KICK set discharges the timer, so every later start gets the w
 |---|---|---|---|
 | output error 50 us after EN rises | at most 1 % | 0.058 % (slow_cold) | sign-off run, enable bench |
 | output error 50 us after EN returns from 1 us low | at most 1 % | 0.0018 % (slow_cold) | sign-off run, enable bench |
-| supply current with PD set | at most 2 uA | 0.35 uA (fast_hot) | sign-off run, pdkick bench |
+| supply current with PD set | at most 2 uA | 0.40 uA (fast_hot) | pdkick bench of the present revision at fast_hot, `signoff sim signoff/giabo.toml pdkick --corner fast_hot` (Design notes, "The power-down current read the register's clock") |
 | each output and ITEST with PD set | at most 0.1 uA | 0.0057 uA (fast_hot) | sign-off run, pdkick bench |
 | each output and ITEST while KICK is set | at most 0.1 uA | 0.0056 uA (fast_hot, also at 1.62 V) | sign-off run, pdkick bench |
 | output error 50 us after PD is cleared or KICK released | at most 1 % | 0.027 % (slow_cold) | sign-off run, pdkick bench |

@@ -162,4 +162,7 @@ The model and trim benches now allow 60 minutes a run, and the cascode_line faul
 
 ## The test-mux runs timed out in the clean-clone sign-off
 A clean-clone `.ci/run` of the present revision (empty HOME, 8 cores) passed the unit tests and both block configurations and ended SIGNOFF FAIL after 10391 s: the whole circuit's table took 8751 s and the planted faults 964 s, each fault caught. The model bench and the trim search finished within their 60 minutes, and the noise run within its memory. testmux ran past signoff's 30 minutes at all three corners, so test_tracking and test_disturb gave no value, and dip_recovery missed at slow_cold as listed (0.758 %). testmux keeps its 100 ns steps through 562 us with seven serial words; in the sign-off it shared the cores with signoff's eight jobs and with the model and trim commands' own ngspice runs (load average 11). Run alone afterwards at tt on the idle machine (`signoff sim signoff/giabo.toml testmux --corner tt`, in the same clone) it took 1749 s and read 0.0106 % and 0.0146 %. It is not fixed: testmux needs a shorter run, through longer steps away from its selection edges or a smaller register, and the whole sequence still takes longer than CI's 120 minutes on this machine.
-The datasheet gives that run's start-up devices, model agreement and trim search. Two more of its figures, core and bank extracted: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, and supply current with PD set 0.276, 0.223 and 0.801 uA at tt, slow_cold and fast_hot, against the 0.35 uA at fast_hot of the revision before the trim; that rise was not traced.
+The datasheet gives that run's start-up devices, model agreement and trim search. Two more of its figures, core and bank extracted: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, and supply current with PD set 0.276, 0.223 and 0.801 uA at tt, slow_cold and fast_hot, which the next entry explains.
+
+## The power-down current read the register's clock
+The clean-clone run above read 0.80 uA of supply current with PD set at fast_hot, where the revision before the trim had read 0.35 uA. When the words grew to 13 bits, the pdkick deck's word that clears PD kept its load edge at 115.5 us but began shifting at 102.5 us, inside the power-down read at 100 to 110 us, and the word that clears KICK likewise began at 202.5 us, inside the kick read at 200 to 210 us. A copy of the fast_hot deck with more reads gave 0.408 uA from 90 to 100 us, 0.408 uA from 100 to 102.5 us and 0.929 uA from 102.5 to 110 us, so the figure held the register's switching current while a word shifts. Each clearing word is now shifted in right after the word before it loads, so no TCK edge falls in either read, and the loads and every other read are where they were. The pdkick bench then read 0.399 uA at fast_hot, with the outputs' power-down and kick currents and the restart errors as before (`signoff sim signoff/giabo.toml pdkick --corner fast_hot`, core and bank extracted). The testtrack deck had the same slip, its second word shifting from 92.5 us through the read at 90 to 95 us; its second word now also shifts right after the first loads, and the bench read 1.0085 % at most over its 30 samples at tt (sample 11), as in the clean-clone run (`signoff sim signoff/giabo.toml testtrack --corner tt`). The stand-ins of both known-answer tests now draw current while TCK is high (0.5 uA from VDD for pdkick, 1 uA into the test pin for testtrack), so a read that overlaps a shifting word fails them. The testmux deck reads the last 5 us of each dwell while the next word is shifting, and was left so (see "The test-mux runs timed out in the clean-clone sign-off").
