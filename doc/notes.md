@@ -161,7 +161,7 @@ The model and trim benches now allow 60 minutes a run, and the cascode_line faul
 `make trim-mismatch` (core and bank extracted, tt) had finished 24 of its 30 samples when this revision was written. Every search kept a code between -3 and +2, and the worst output's error averaged 0.58 % (sigma 0.29 %, at most 1.39 %). In sample 12 (code +2) all six outputs read 2.4 % lower at 1.62 V than at 1.8 V, 40 us after the supply step, while at 1.98 V they moved by 0.04 %; the other samples moved by 0.07 % at most. A drop shared by every output points at the core or at a start-up event on the step from 1.8 to 1.62 V rather than at a mirror, but the sample was not rerun with probes, so the cause is open. No CI row covers it, since trim_supply_change is judged at the three corners without mismatch.
 
 ## The test-mux runs timed out in the clean-clone sign-off
-A clean-clone `.ci/run` of the present revision (empty HOME, 8 cores) passed the unit tests and both block configurations and ended SIGNOFF FAIL after 10391 s: the whole circuit's table took 8751 s and the planted faults 964 s, each fault caught. The model bench and the trim search finished within their 60 minutes, and the noise run within its memory. testmux ran past signoff's 30 minutes at all three corners, so test_tracking and test_disturb gave no value, and dip_recovery missed at slow_cold as listed (0.758 %). testmux keeps its 100 ns steps through 562 us with seven serial words; in the sign-off it shared the cores with signoff's eight jobs and with the model and trim commands' own ngspice runs (load average 11). Run alone afterwards at tt on the idle machine (`signoff sim signoff/giabo.toml testmux --corner tt`, in the same clone) it took 1749 s and read 0.0106 % and 0.0146 %. It is not fixed: testmux needs a shorter run, through longer steps away from its selection edges or a smaller register, and the whole sequence still takes longer than CI's 120 minutes on this machine.
+A clean-clone `.ci/run` of the present revision (empty HOME, 8 cores) passed the unit tests and both block configurations and ended SIGNOFF FAIL after 10391 s: the whole circuit's table took 8751 s and the planted faults 964 s, each fault caught. The model bench and the trim search finished within their 60 minutes, and the noise run within its memory. testmux ran past signoff's 30 minutes at all three corners, so test_tracking and test_disturb gave no value, and dip_recovery missed at slow_cold as listed (0.758 %). testmux keeps its 100 ns steps through 562 us with seven serial words; in the sign-off it shared the cores with signoff's eight jobs and with the model and trim commands' own ngspice runs (load average 11). Run alone afterwards at tt on the idle machine (`signoff sim signoff/giabo.toml testmux --corner tt`, in the same clone) it took 1749 s and read 0.0106 % and 0.0146 %. testmux is now allowed 60 minutes a run, as the model and trim benches are. Its run is not shortened: that needs longer steps away from its selection edges or a smaller register, and the whole sequence still takes longer than CI's 120 minutes on this machine.
 The datasheet gives that run's start-up devices, model agreement and trim search. Two more of its figures, core and bank extracted: outputs 20.01 to 20.02 uA at tt and 14.03 to 30.22 uA over the corners, and supply current with PD set 0.276, 0.223 and 0.801 uA at tt, slow_cold and fast_hot, which the next entry explains.
 
 ## The power-down current read the register's clock
