@@ -65,6 +65,11 @@ cl6 in2 0 1p
 cl7 itest 0 1p
 ctdo tdo 0 5f
 
+* time grid: a corner every 40 ns from 99.8 us, where the coupling windows are read
+* ngspice steps at every source corner and takes short steps after each, so the windows step at
+* about 20 ns while the settling before them takes steps of up to 500 ns.
+vgrid grid 0 pwl(0 0 99.8u 0 99.84u 0) r=99.8u
+
 * start-up current, read on a second copy whose start-up devices have their own supply
 * The product top ties that supply to VDD inside, so its own start-up current cannot be told apart.
 vvddo vddo 0 pwl(0 0 1u {vdd})
@@ -90,7 +95,7 @@ ctdoo tdoo 0 5f
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vvdd) i(vstart) i(vlop) i(vlon)
-tran 20n 102u
+tran 20n 102u 0 500n
 
 * settled window
 meas tran ip1 avg i(vl1) from=90u to=100u

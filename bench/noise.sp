@@ -1,4 +1,5 @@
 * giabo noise: output current noise from 10 kHz to 10 MHz
+* No logic acts here, so the block runs with its control outputs held (giabo_held).
 
 .include ../cells/giabo.spice
 .param vdd=1.8
@@ -16,7 +17,7 @@ vtld tld_d 0 0
 .param trim_from=0
 .param trim_to=0
 .param trim_at=1
-.include harness.sp
+.include harness_held.sp
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) v(vdd)

@@ -26,6 +26,17 @@ vtck tck_d 0 pwl(0 0 92u 0
 + 158u 0) r=92u
 vtld tld_d 0 pwl(0 0 92u 0 105u 0 105.001u {vdd} 106u {vdd} 106.001u 0 158u 0) r=92u
 
+* time grid: a corner every 250 ns through the 10 us after each load, where the disturbance peaks
+* ngspice steps at every source corner and takes short steps after each, so elsewhere the run
+* may take 1 us steps.
+vgrid grid 0 pwl(0 0 92u 0
++ 105.5u 0 105.75u 0 106u 0 106.25u 0 106.5u 0 106.75u 0 107u 0 107.25u 0 107.5u 0 107.75u 0
++ 108u 0 108.25u 0 108.5u 0 108.75u 0 109u 0 109.25u 0 109.5u 0 109.75u 0 110u 0 110.25u 0
++ 110.5u 0 110.75u 0 111u 0 111.25u 0 111.5u 0 111.75u 0 112u 0 112.25u 0 112.5u 0 112.75u 0
++ 113u 0 113.25u 0 113.5u 0 113.75u 0 114u 0 114.25u 0 114.5u 0 114.75u 0 115u 0 115.25u 0
++ 115.5u 0
++ 158u 0) r=92u
+
 * words bit 12 first, eight zeros (TEN and TRIM) and then {KICK, PD, SEL[2:0]}: SEL = 1, 2, 3, 4, 5, 6, 0
 vtdi tdi_d 0 pwl(0 0
 + 104u 0 104.001u {vdd} 105u {vdd} 105.001u 0
@@ -43,7 +54,7 @@ vtdi tdi_d 0 pwl(0 0
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)
-tran 100n 562u
+tran 100n 562u 0 1u
 
 * A .meas window past the end of the run reads 0 with no error, so we check that the run reaches
 * the end of the last window (561.5 us) first.

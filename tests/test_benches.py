@@ -11,6 +11,8 @@ RUNS = REPO / "build" / "test" / "benches"
 CELLS_LINE = ".include ../cells/giabo.spice"
 HARNESS_LINE = ".include harness.sp"
 HARNESS = REPO / "bench" / "harness.sp"
+HELD_HARNESS_LINE = ".include harness_held.sp"
+HELD_HARNESS = REPO / "bench" / "harness_held.sp"
 INCLUDE = re.compile(r"^\s*\.inc\w*\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
@@ -53,6 +55,9 @@ def check_include(deck, lines, file_name, expected, what):
 # benches whose judged outputs come from the product top giabo, with no loop probe
 PRODUCT_BENCHES = {"main"}
 
+# benches in which no logic acts, run on giabo_held
+HELD_BENCHES = {"mismatch", "noise", "stability", "supply"}
+
 
 def run_bench(bench, case, run_name, params=(), errors_allowed=False, stops_early=False):
     """Run bench/BENCH.sp on the stand-in tests/cases/CASE, with .param lines added before .end.
@@ -76,6 +81,8 @@ def run_bench(bench, case, run_name, params=(), errors_allowed=False, stops_earl
     if bench in PRODUCT_BENCHES:
         if any((match := INCLUDE.match(line)) and Path(match.group(1)).name == "harness.sp" for line in lines):
             raise AssertionError(f"{deck} must judge the product top, not the probe harness")
+    elif bench in HELD_BENCHES:
+        check_include(deck, lines, "harness_held.sp", HELD_HARNESS_LINE, "the held harness")
     else:
         check_include(deck, lines, "harness.sp", HARNESS_LINE, "the harness")
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
@@ -84,6 +91,8 @@ def run_bench(bench, case, run_name, params=(), errors_allowed=False, stops_earl
     lines[lines.index(CELLS_LINE)] = f".include {stand_in}"
     if HARNESS_LINE in lines:
         lines[lines.index(HARNESS_LINE)] = f".include {HARNESS}"
+    if HELD_HARNESS_LINE in lines:
+        lines[lines.index(HELD_HARNESS_LINE)] = f".include {HELD_HARNESS}"
     lines[ends[-1]:ends[-1]] = [f".param {param}" for param in params]
 
     # Run folder

@@ -44,3 +44,15 @@ iwide ns VSS {icore}
 rbody P mid 2k
 rhead mid M 100
 .ends standin_res
+
+* the view with the control logic held, the same stand-in
+.subckt giabo_held VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+ip1 VDD IP1 {iout1}
+bp2 VDD IP2 i = {iout2}*(time > 1u ? 1 : 1 + {shift})
+ip3 VDD IP3 {iout3}
+ip4 VDD IP4 {iout4}
+in1 IN1 VSS {iout5}
+in2 IN2 VSS {iout6}
+xcore VDD VSS VGN VGNI standin_core
+rtdo TDO VSS 1meg
+.ends giabo_held

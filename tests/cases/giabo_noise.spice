@@ -105,3 +105,29 @@ msky130_fd_pr__pfet_01v8_lvt D G S B standin_pmos w=1u l=1u ad=0.29p as=0.29p pd
 msky130_fd_pr__nfet_01v8 D G S B standin_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .model standin_nmos nmos level=8 version=3.3.0
 .ends standin_nfet
+
+* the view with the control logic held, the same stand-in
+.subckt giabo_held VDD VDDS VSS EN TCK TDI TLD TRST_N TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_IN5 TRIM_IN6 TDO IP1 IP2 IP3 IP4 IN1 IN2 ITEST VGN VGNI
+ip1 VDD IP1 {iout1}
+bp2 VDD IP2 i = {iout2}*(time > 1u ? 1 : 1 + {shift})
+ip3 VDD IP3 {iout3}
+ip4 VDD IP4 {iout4}
+in1 IN1 VSS {iout5}
+in2 IN2 VSS {iout6}
+
+* settled pin voltages
+vpin1 pin1 VSS {0.7 + 1k*iout1}
+vpin2 pin2 VSS {0.7 + 1k*iout2}
+vpin3 pin3 VSS {0.7 + 1k*iout3}
+vpin4 pin4 VSS {0.7 + 1k*iout4}
+vpin5 pin5 VSS {0.7 - 1k*iout5}
+vpin6 pin6 VSS {0.7 - 1k*iout6}
+
+rrest3 IP3 pin3 {rrest3}
+rrest4 IP4 pin4 {rrest4}
+xbank VDD VSS IP1 IP2 pin1 pin2 standin_bank
+xsink VDD VSS IN1 pin5 standin_sink
+xcore VDD VSS IP1 IP3 IN1 IN2 pin1 pin3 pin5 pin6 standin_core
+rgate VGN VSS 1meg noisy=0
+rtdo TDO VSS 1meg
+.ends giabo_held

@@ -6,7 +6,7 @@ Figures in this datasheet come from these runs:
 
 | Run | What it simulates | Command |
 |---|---|---|
-| sign-off | the whole circuit with giabo_core and giabo_bank extracted from their layouts (devices and wiring capacitance), the cascode bias, sink, test mux and the logic's gate netlist from their schematics with estimated wire loads | `make test` (CI), signoff/giabo.toml, results in build/signoff/giabo/spec/table.md |
+| sign-off | the whole circuit with giabo_core and giabo_bank extracted from their layouts (devices and wiring capacitance), the cascode bias, sink, test mux and the logic's gate netlist from their schematics with estimated wire loads. From this revision on, the mismatch, supply, noise and stability benches, in which no logic acts, hold the logic's outputs at their reset levels by one inverter each (giabo_held) | `make test` (CI), signoff/giabo.toml, results in build/signoff/giabo/spec/table.md |
 | block sign-off | giabo_core and giabo_bank alone, extracted | `make test`, signoff/giabo_core.toml and signoff/giabo_bank.toml |
 | model | the real-number model, fitted from extracted block runs at each corner (see "Real-number model") | the model bench of the sign-off run |
 | curves | the whole circuit as in the sign-off run, swept | `make plots` |

@@ -166,3 +166,12 @@ The datasheet gives that run's start-up devices, model agreement and trim search
 
 ## The power-down current read the register's clock
 The clean-clone run above read 0.80 uA of supply current with PD set at fast_hot, where the revision before the trim had read 0.35 uA. When the words grew to 13 bits, the pdkick deck's word that clears PD kept its load edge at 115.5 us but began shifting at 102.5 us, inside the power-down read at 100 to 110 us, and the word that clears KICK likewise began at 202.5 us, inside the kick read at 200 to 210 us. A copy of the fast_hot deck with more reads gave 0.408 uA from 90 to 100 us, 0.408 uA from 100 to 102.5 us and 0.929 uA from 102.5 to 110 us, so the figure held the register's switching current while a word shifts. Each clearing word is now shifted in right after the word before it loads, so no TCK edge falls in either read, and the loads and every other read are where they were. The pdkick bench then read 0.399 uA at fast_hot, with the outputs' power-down and kick currents and the restart errors as before (`signoff sim signoff/giabo.toml pdkick --corner fast_hot`, core and bank extracted). The testtrack deck had the same slip, its second word shifting from 92.5 us through the read at 90 to 95 us; its second word now also shifts right after the first loads, and the bench read 1.0085 % at most over its 30 samples at tt (sample 11), as in the clean-clone run (`signoff sim signoff/giabo.toml testtrack --corner tt`). The stand-ins of both known-answer tests now draw current while TCK is high (0.5 uA from VDD for pdkick, 1 uA into the test pin for testtrack), so a read that overlaps a shifting word fails them. The testmux deck reads the last 5 us of each dwell while the next word is shifting, and was left so (see "The test-mux runs timed out in the clean-clone sign-off").
+
+## The still logic set the length of most runs
+CI stopped the previous revision at its 120 minutes while the whole circuit's rows were still running. Most of a whole-circuit run goes to evaluating the logic's 1556 transistors at every Newton iteration, although in most benches they sit still. The nominal mismatch deck at tt, run by hand with ngspice's counters (`rusage all`) and the sign-off's settings, took 126 s: 9 s of netlist expansion and 109 s of transient over 1095 time points and 3667 iterations, about 30 ms an iteration for 2420 transistors, of which the logic is 1556.
+
+In the mismatch, supply, noise and stability benches no logic acts, since TRST_N stays low, TCK still and TRIM_IN at 0 while EN is high or follows the supply. These benches now run giabo_held, which is giabo_open with the logic replaced by one inverter of the kit's inv_1 size on each of its 29 outputs. Each inverter's input is tied so that its output is the logic's level at reset with TRIM_IN at 0, and OFF is driven from EN as in the logic. A unit test compares these levels with the RTL's in Icarus with EN high and low, and checks that giabo_held is giabo_open line for line apart from the logic and that bench/harness_held.sp is bench/harness.sp apart from the top. The start-up, enable, dip, trim-step, power-down and test-mux benches, the test-pin tracking under mismatch, the trim search and the model bench keep the logic's gate netlist, because the logic acts in them at power-up, on EN or through the serial port.
+
+With nominal models (no mismatch) at tt the mismatch deck read the same outputs with either top (20.0202 uA sourced, 20.0129 uA sunk, 0.03637 % from IP1 to IN1), and start-up errors of 0.00290 % and 0.00944 % against 0.00285 % and 0.00944 % with the logic. The noise and stability benches printed the same figures as the clean-clone run, and the supply bench read 0.324709 uA/V of supply rejection against 0.324639 uA/V. The same deck on giabo_held took 33 s (2 s of expansion, 29 s of transient over 1073 points and 3358 iterations, 9 ms an iteration), and a supply, noise or stability run at tt took 44 to 51 s where the clean-clone run had taken 162 to 251 s under its full load. The mismatch samples are new draws. Without the logic's transistors every analog device takes different numbers from the same seed, so sample 1 at tt read 0.608 % from IP1 to IP2 where it had read 0.049 %. Over 20 samples at tt the clean-clone run's largest sigma was 0.47 %, against the 1 % limit.
+
+The main deck now steps at up to 500 ns, and a source with a corner every 40 ns from 99.8 us holds the coupling windows to about 20 ns steps, as before (ngspice steps at every source corner and takes short steps after each). At tt it read the same outputs, supply current, start-up current and spread to five digits, and 0.2134 fC of coupling against 0.2135 fC, in 399 s here against 1224 s in the clean-clone run. The testmux deck steps at up to 1 us, with a corner every 250 ns through the 10 us after each load, where the disturbance peaks. At tt it read the same tracking (0.0106 %) and disturbance (0.0146 %) in 1639 s against 1749 s, because nearly all of its time goes to the 196 TCK edges of its seven words, each of which takes tens of short steps through the switching logic. The serial words of the test-mux, model, trim, power-down, trim-step and test-tracking benches are now most of the sign-off's time.
