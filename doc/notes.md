@@ -178,4 +178,4 @@ The main deck now steps at up to 500 ns, and a source with a corner every 40 ns 
 
 The gate-level shift check of giabo_ctrl (tests/ctrl/run_ctrl_shift.sh) ran past its 300 s time-out twice on an idle core here, where earlier clean-clone runs had passed it, and took 375 s without one. It now runs without a time-out in seconds. The model bench's whole-circuit runs, at tt beside five other runs on 8 cores, had not finished after 35 minutes, so the model and trim benches are allowed 90 minutes a run.
 
-A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) passed the gate-level shift check, the 262 unit tests and both block configurations (SIGNOFF PASS) in its first 19 minutes. The whole circuit's table then ran with 8 to 11 processes on the 8 cores, and every row that had finished after 100 minutes was met, core and bank extracted. The outputs read 20.013 to 20.020 uA at tt and 14.03 to 30.22 uA over the corners, with a spread of 0.128 % and a coupling of 0.275 fC at most. The start-up devices drew 0.450 uA at most, supply rejection was 0.366 uA/V and noise 6.72 nA (fast_hot), and loop gain was -4.83 dB at most. The largest sigma over the 30 mismatch samples at tt was 0.54 %. Test-pin tracking read 0.258 % and disturbance 0.026 % at most (slow_cold), and model agreement 0.304, 0.424 and 1.125 % (tt, slow_cold, fast_hot). The trim search gave the same codes and errors as in "The test-mux runs timed out in the clean-clone sign-off". The serial-word runs set the length. The model bench took 76 to 78 minutes a corner, the trim search 51 to 58, testmux 37 to 42, a power-down run about 20 and a test-tracking sample about 8. At that rate the whole sequence takes close to three hours on this machine, so it still does not fit CI's 120 minutes here. The serial benches are what remains to shorten, by fewer TCK edges or cheaper ones.
+A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) passed the gate-level shift check, the 262 unit tests and both block configurations (SIGNOFF PASS) in its first 19 minutes. The whole circuit's table then ran with 8 to 11 processes on the 8 cores, and every row that had finished after 100 minutes was met, core and bank extracted. The outputs read 20.013 to 20.020 uA at tt and 14.03 to 30.22 uA over the corners, with a spread of 0.128 % and a coupling of 0.275 fC at most. The start-up devices drew 0.450 uA at most, supply rejection was 0.366 uA/V and noise 6.72 nA (fast_hot), and loop gain was -4.83 dB at most. The largest sigma over the 30 mismatch samples at tt was 0.54 %. Test-pin tracking read 0.258 % and disturbance 0.026 % at most (slow_cold), and model agreement 0.304, 0.424 and 1.125 % (tt, slow_cold, fast_hot). The trim search gave the same codes, errors and supply changes as the clean-clone run before it, which the datasheet's "Trim" section gives. The serial-word runs set the length. The model bench took 76 to 78 minutes a corner, the trim search 51 to 58, testmux 37 to 42, a power-down run about 20 and a test-tracking sample about 8. At that rate the whole sequence takes close to three hours on this machine, so it still does not fit CI's 120 minutes here. The serial benches are what remains to shorten, by fewer TCK edges or cheaper ones.
