@@ -104,6 +104,21 @@ class HeldLogic(unittest.TestCase):
             else:
                 self.assertEqual(ours, theirs)
 
+    def test_every_held_deck_keeps_the_logic_still(self):
+        # giabo_held ignores the port and TRIM_IN, so a deck on it must hold both where the stand-in does.
+        still = ["vtrst trst_d 0 0", "vtck tck_d 0 0", "vtdi tdi_d 0 0", "vtld tld_d 0 0",
+                 ".param trim_from=0", ".param trim_to=0"]
+        decks = [deck for deck in sorted((REPO / "bench").glob("*.sp"))
+                 if ".include harness_held.sp" in deck.read_text().splitlines()]
+        self.assertTrue(decks, "no deck runs on giabo_held")
+        for deck in decks:
+            lines = deck.read_text().splitlines()
+            with self.subTest(deck=deck.name):
+                for line in still:
+                    self.assertIn(line, lines)
+                self.assertFalse([line for line in lines if re.match(r"\s*(alter|alterparam)\b.*(trim|tck|trst)", line,
+                                                                       re.IGNORECASE)])
+
 
 if __name__ == "__main__":
     unittest.main()

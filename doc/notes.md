@@ -174,8 +174,8 @@ In the mismatch, supply, noise and stability benches no logic acts, since TRST_N
 
 With nominal models (no mismatch) at tt the mismatch deck read the same outputs with either top (20.0202 uA sourced, 20.0129 uA sunk, 0.03637 % from IP1 to IN1), and start-up errors of 0.00290 % and 0.00944 % against 0.00285 % and 0.00944 % with the logic. The noise and stability benches printed the same figures as the clean-clone run, and the supply bench read 0.324709 uA/V of supply rejection against 0.324639 uA/V. The same deck on giabo_held took 33 s (2 s of expansion, 29 s of transient over 1073 points and 3358 iterations, 9 ms an iteration), and a supply, noise or stability run at tt took 44 to 51 s where the clean-clone run had taken 162 to 251 s under its full load. The mismatch samples are new draws. Without the logic's transistors every analog device takes different numbers from the same seed, so sample 1 at tt read 0.608 % from IP1 to IP2 where it had read 0.049 %. Over 20 samples at tt the clean-clone run's largest sigma was 0.47 %, against the 1 % limit.
 
-The main deck now steps at up to 500 ns, and a source with a corner every 40 ns from 99.8 us holds the coupling windows to about 20 ns steps, as before (ngspice steps at every source corner and takes short steps after each). At tt it read the same outputs, supply current, start-up current and spread to five digits, and 0.2134 fC of coupling against 0.2135 fC, in 399 s here against 1224 s in the clean-clone run. The testmux deck steps at up to 1 us, with a corner every 250 ns through the 10 us after each load, where the disturbance peaks. At tt it read the same tracking (0.0106 %) and disturbance (0.0146 %) in 1639 s against 1749 s, because nearly all of its time goes to the 196 TCK edges of its seven words, each of which takes tens of short steps through the switching logic. The serial words of the test-mux, model, trim, power-down, trim-step and test-tracking benches are now most of the sign-off's time.
+The main deck now steps at up to 500 ns, and a source with a corner every 40 ns from 99.8 us holds the coupling windows to about 20 ns steps, as before (ngspice steps at every source corner and takes short steps after each). The first grid was a PULSE source with zero pulse width (pulse(0 1 99.8u 10n 10n 0 20n)). ngspice set no breakpoints from it after its first period, so the stand-in of the known-answer test had no time point in the windows before the edges at 100.5 and 101.5 us. Its reference current read 0 and the coupling read about 3800 fC where 0 to 1.5 fC were expected. The grid is now a PWL with a repeated 40 ns segment, whose corners ngspice keeps. At tt it read the same outputs, supply current, start-up current and spread to five digits, and 0.2134 fC of coupling against 0.2135 fC, in 399 s here against 1224 s in the clean-clone run. The testmux deck steps at up to 1 us, with a corner every 250 ns through the 10 us after each load, where the disturbance peaks. At tt it read the same tracking (0.0106 %) and disturbance (0.0146 %) in 1639 s against 1749 s, because nearly all of its time goes to the 196 TCK edges of its seven words, each of which takes tens of short steps through the switching logic. The serial words of the test-mux, model, trim, power-down, trim-step and test-tracking benches are now most of the sign-off's time.
 
-The gate-level shift check of giabo_ctrl (tests/ctrl/run_ctrl_shift.sh) ran past its 300 s time-out twice on an idle core here, where earlier clean-clone runs had passed it, and took 375 s without one. It now runs without a time-out in seconds. The model bench's whole-circuit runs, at tt beside five other runs on 8 cores, had not finished after 35 minutes, so the model and trim benches are allowed 90 minutes a run.
+The gate-level shift check of giabo_ctrl (tests/ctrl/run_ctrl_shift.sh) ran past its 300 s time-out twice on an idle core here, where earlier clean-clone runs had passed it, and took 375 s without one. It now runs without a time-out in seconds. The model bench's whole-circuit runs, at tt beside five other runs on 8 cores, had not finished after 35 minutes, so the model and trim benches are allowed 90 minutes a run. Putting the longest benches first in signoff/giabo.toml changed nothing: signoff starts the runs in the order of the rows, the locked rows first, so the model bench started about 15 minutes into the table and the trim search after every locked row. The list is back in its earlier order.
 
 A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) passed the gate-level shift check, the 262 unit tests and both block configurations (SIGNOFF PASS) in its first 19 minutes. The whole circuit's table then ran with 8 to 11 processes on the 8 cores, and every row that had finished after 100 minutes was met, core and bank extracted. The outputs read 20.013 to 20.020 uA at tt and 14.03 to 30.22 uA over the corners, with a spread of 0.128 % and a coupling of 0.275 fC at most. The start-up devices drew 0.450 uA at most, supply rejection was 0.366 uA/V and noise 6.72 nA (fast_hot), and loop gain was -4.83 dB at most. The largest sigma over the 30 mismatch samples at tt was 0.54 %. Test-pin tracking read 0.258 % and disturbance 0.026 % at most (slow_cold), and model agreement 0.304, 0.424 and 1.125 % (tt, slow_cold, fast_hot). The trim search gave the same codes, errors and supply changes as the clean-clone run before it, which the datasheet's "Trim" section gives. The serial-word runs set the length. The model bench took 76 to 78 minutes a corner, the trim search 51 to 58, testmux 37 to 42, a power-down run about 20 and a test-tracking sample about 8. At that rate the whole sequence takes close to three hours on this machine, so it still does not fit CI's 120 minutes here. The serial benches are what remains to shorten, by fewer TCK edges or cheaper ones.
