@@ -34,18 +34,26 @@ module model_tb;
         #4999 TRST_N = 1'b1;
     end
 
-    // one word, bit 12 first: a bit a microsecond with TCK rising in its middle, then the load edge
-    task automatic send(input logic [12:0] word);
-        for (int bit_index = 12; bit_index >= 0; bit_index--) begin
-            TDI = word[bit_index];
-            #500 TCK = 1'b1;
-            #500 TCK = 1'b0;
-        end
+    // one bit a microsecond, with TCK rising in its middle
+    task automatic shift_bit(input logic bit_value);
+        TDI = bit_value;
+        #500 TCK = 1'b1;
+        #500 TCK = 1'b0;
         TDI = 1'b0;
+    endtask
+
+    // the load edge, with TLD high
+    task automatic load_word();
         TLD = 1'b1;
         #500 TCK = 1'b1;
         #500 TCK = 1'b0;
         TLD = 1'b0;
+    endtask
+
+    // TRST_N low for 1 us clears both registers
+    task automatic clear_pulse();
+        TRST_N = 1'b0;
+        #1000 TRST_N = 1'b1;
     endtask
 
     // schedule
@@ -73,8 +81,12 @@ module model_tb;
                 $finish;
             end
             #(at_us * 1e3 - $realtime);
-            if (kind == "word")
-                send(value[12:0]);
+            if (kind == "shift")
+                shift_bit(value[0]);
+            else if (kind == "load")
+                load_word();
+            else if (kind == "trst")
+                clear_pulse();
             else if (kind == "trim")
                 TRIM_IN = value[6:0];
             else if (kind == "en")

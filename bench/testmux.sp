@@ -47,6 +47,9 @@ vtdi tdi_d 0 pwl(0 0
 + 368u 0 368.001u {vdd} 369u {vdd} 369.001u 0
 + 432u 0 432.001u {vdd} 434u {vdd} 434.001u 0)
 
+* KLU solver: the same time points as the default one, in less time (Design notes)
+.options klu
+
 .param trim_from=0
 .param trim_to=0
 .param trim_at=1

@@ -164,6 +164,8 @@ def deck(header, netlist, fingers, ending, trim=0):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'giabo.spice'}",
+        "* KLU solver: the same time points as the default one, in less time (Design notes)",
+        ".options klu",
         "",
         "* supply ramp and pins, inputs through 1 kOhm with 1 ns edges",
         "vvdd vdd 0 pwl(0 0 1u {vdd})",

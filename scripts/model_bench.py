@@ -40,28 +40,34 @@ TRIMMED_LOOP_UA = (5.0, 80.0)
 # not follow. Only a slow part is trimmed up, and there the two agree.
 END_CODES = {1.62: -42, 1.98: 37}
 
-# Schedule shared by the transistor deck and the model testbench, in us. A word takes 14 us and
-# loads at its start + 13.5 us. Each read averages the transistor currents over the 5 us before it,
-# which is 10.5 us after a selection, 14.5 us after PD or KICK is set and 50 us after either is
-# released. The whole-circuit runs are the bench's longest, so no read waits longer than that.
+# Schedule shared by the transistor deck and the model testbench, in us. A load shifts its bits in,
+# MSB first, one a microsecond with TCK rising in the middle of each, and then loads the register on
+# one more edge with TLD high, so bits B loaded from time T load at T + len(B) + 0.5. TRST_N clears
+# the shift and control registers in a 1 us low pulse, so a load needs only the bits that change
+# from what the register holds: one bit from 1 to 2, two from zero to 3. Each read averages the
+# transistor currents over the 5 us before it, which is 10.5 us after a selection loads, 14.5 us
+# after PD or KICK is loaded and 50 us after TRST_N clears either. The whole-circuit runs are the
+# bench's longest and most of their time goes to the clock edges, so the loads are this short.
 WORD_BITS = 13
-WORD_US = WORD_BITS + 1.0
 READ_US = 5.0
 SCHEDULE = [
     ("read", 80.0, "functional"),
-    ("word", 80.0, 0b00001), ("read", 104.0, "sel1"),
-    ("word", 104.0, 0b00010), ("read", 128.0, "sel2"),
-    ("word", 128.0, 0b00011), ("read", 152.0, "sel3"),
-    ("word", 152.0, 0b00100), ("read", 176.0, "sel4"),
-    ("word", 176.0, 0b00101), ("read", 200.0, "sel5"),
-    ("word", 200.0, 0b00110), ("read", 224.0, "sel6"),
-    ("word", 224.0, 0b01000), ("read", 252.0, "pd"),
-    ("trim", 252.0, None),
-    ("word", 252.0, 0b00000), ("read", 315.5, "pd_release"),
-    ("word", 315.5, 0b10000), ("read", 343.5, "kick"),
-    ("word", 343.5, 0b00000), ("read", 407.0, "kick_release"),
-    ("en", 407.0, 0), ("read", 417.0, "en_low"),
+    ("load", 80.0, "1"), ("read", 92.0, "sel1"),
+    ("load", 92.0, "0"), ("read", 104.0, "sel2"),
+    ("load", 104.0, "1"), ("read", 116.0, "sel5"),
+    ("trst", 116.0, None),
+    ("load", 117.0, "11"), ("read", 130.0, "sel3"),
+    ("load", 130.0, "0"), ("read", 142.0, "sel6"),
+    ("trst", 142.0, None),
+    ("load", 143.0, "100"), ("read", 157.0, "sel4"),
+    ("load", 157.0, "0"), ("read", 173.0, "pd"),
+    ("trim", 173.0, None),
+    ("trst", 186.0, None), ("read", 236.0, "pd_release"),
+    ("load", 236.0, "10000"), ("read", 256.0, "kick"),
+    ("trst", 256.0, None), ("read", 306.0, "kick_release"),
+    ("en", 306.0, 0), ("read", 316.0, "en_low"),
 ]
+TRST_RELEASE_US = 5.0
 SELECTED = {"sel1": 0, "sel2": 1, "sel3": 2, "sel4": 3, "sel5": 4, "sel6": 5}
 
 # Reads after the trim step are taken against the model's currents at pd_release, the first read
@@ -423,32 +429,40 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4f}u {value}" for time, value in points) + ")"
 
 
+def check_bits(bits):
+    if not bits or len(bits) > WORD_BITS or set(bits) - {"0", "1"}:
+        raise BenchError(f"a load of '{bits}' is not 1 to {WORD_BITS} bits of 0 and 1")
+
+
 def stimulus():
-    """PWL points of TCK, TDI, TLD and EN for the schedule, with 1 ns edges."""
+    """PWL points of TCK, TDI, TLD, EN and TRST_N for the schedule, with 1 ns edges."""
     edge = 0.001
     tck = [(0, "0")]
     tdi = [(0, "0")]
     tld = [(0, "0")]
     en = [(0, "0"), (1.0, "{vdd}")]
-    last = 0.0
+    trst = [(0, "0"), (TRST_RELEASE_US, "0"), (TRST_RELEASE_US + edge, "{vdd}")]
+    last = TRST_RELEASE_US
     for kind, time, value in SCHEDULE:
         if time < last:
             raise BenchError("the schedule is out of order")
-        if kind == "word":
-            if not 0 <= value < 1 << WORD_BITS:
-                raise BenchError(f"word {value} does not fit in {WORD_BITS} bits")
-            for bit in range(WORD_BITS):
-                level = "{vdd}" if (value >> (WORD_BITS - 1 - bit)) & 1 else "0"
+        if kind == "load":
+            check_bits(value)
+            for index, bit in enumerate(value):
+                level = "{vdd}" if bit == "1" else "0"
                 if level != tdi[-1][1]:
-                    tdi += [(time + bit, tdi[-1][1]), (time + bit + edge, level)]
+                    tdi += [(time + index, tdi[-1][1]), (time + index + edge, level)]
             if tdi[-1][1] != "0":
-                tdi += [(time + WORD_BITS, tdi[-1][1]), (time + WORD_BITS + edge, "0")]
-            for pulse in range(WORD_BITS + 1):
+                tdi += [(time + len(value), tdi[-1][1]), (time + len(value) + edge, "0")]
+            for pulse in range(len(value) + 1):
                 rise = time + pulse + 0.5
                 tck += [(rise, "0"), (rise + edge, "{vdd}"), (rise + 0.5, "{vdd}"), (rise + 0.5 + edge, "0")]
-            load = time + WORD_BITS
+            load = time + len(value)
             tld += [(load, "0"), (load + edge, "{vdd}"), (load + 1, "{vdd}"), (load + 1 + edge, "0")]
-            last = time + WORD_US
+            last = load + 1
+        elif kind == "trst":
+            trst += [(time, "{vdd}"), (time + edge, "0"), (time + 1, "0"), (time + 1 + edge, "{vdd}")]
+            last = time + 1
         elif kind == "en":
             level = "{vdd}" if value else "0"
             other = "0" if value else "{vdd}"
@@ -456,7 +470,24 @@ def stimulus():
             last = time
         else:
             last = time
-    return pwl(tck), pwl(tdi), pwl(tld), pwl(en)
+    return pwl(tck), pwl(tdi), pwl(tld), pwl(en), pwl(trst)
+
+
+def registers():
+    """The control word at each read, from the schedule as the register takes it."""
+    shift = control = 0
+    words = {}
+    for kind, _, value in SCHEDULE:
+        if kind == "load":
+            check_bits(value)
+            for bit in value:
+                shift = ((shift << 1) | int(bit)) & ((1 << WORD_BITS) - 1)
+            control = shift
+        elif kind == "trst":
+            shift = control = 0
+        elif kind == "read":
+            words[value] = control
+    return words
 
 
 def trim_step():
@@ -468,7 +499,7 @@ def trim_step():
 
 def whole_deck(code):
     """The whole circuit through the harness, playing the schedule, with TRIM_IN stepping from 0 to code."""
-    tck, tdi, tld, en = stimulus()
+    tck, tdi, tld, en, trst = stimulus()
     reads = [entry for entry in SCHEDULE if entry[0] == "read"]
     stop = reads[-1][1]
     if not -64 <= code < 64:
@@ -478,11 +509,13 @@ def whole_deck(code):
         ".include header.spice",
         ".include netlist.spice",
         f".include {ROOT / 'cells' / 'giabo.spice'}",
+        "* KLU solver: the same time points as the default one, in less time (Design notes)",
+        ".options klu",
         "",
         "vvdd vdd 0 pwl(0 0 1u {vdd})",
         "vvss vss 0 0",
         f"ven en_d 0 {en}",
-        "vtrst trst_d 0 pwl(0 0 5u 0 5.001u {vdd})",
+        f"vtrst trst_d 0 {trst}",
         f"vtck tck_d 0 {tck}",
         f"vtdi tdi_d 0 {tdi}",
         f"vtld tld_d 0 {tld}",
@@ -491,7 +524,7 @@ def whole_deck(code):
         "",
         ".control",
         "save i(vl1) i(vl2) i(vl3) i(vl4) i(vl5) i(vl6) i(vl7)",
-        f"tran 100n {stop:g}u",
+        f"tran 100n {stop:g}u 0 1u",
         "let tfinal = vecmax(time)",
         'echo "measured tfinal $&tfinal"',
     ]
@@ -560,6 +593,13 @@ def model_run(folder, vdd, temp, code, parameters):
                 reads += 1
             elif kind == "trim":
                 schedule.write(f"trim {time:g} {code}\n")
+            elif kind == "load":
+                check_bits(value)
+                for index, bit in enumerate(value):
+                    schedule.write(f"shift {time + index:g} {bit}\n")
+                schedule.write(f"load {time + len(value):g} 0\n")
+            elif kind == "trst":
+                schedule.write(f"trst {time:g} 0\n")
             else:
                 schedule.write(f"{kind} {time:g} {value}\n")
     overrides = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())

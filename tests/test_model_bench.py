@@ -236,13 +236,24 @@ class Header(unittest.TestCase):
 
 
 class Stimulus(unittest.TestCase):
-    def test_word_bits_msb_first(self):
+    def stimulus_of(self, schedule):
         saved = model_bench.SCHEDULE
         try:
-            model_bench.SCHEDULE = [("word", 100.0, 0b1000000010010), ("read", 120.0, "functional")]
-            tck, tdi, tld, _ = model_bench.stimulus()
+            model_bench.SCHEDULE = schedule
+            return model_bench.stimulus()
         finally:
             model_bench.SCHEDULE = saved
+
+    def registers_of(self, schedule):
+        saved = model_bench.SCHEDULE
+        try:
+            model_bench.SCHEDULE = schedule
+            return model_bench.registers()
+        finally:
+            model_bench.SCHEDULE = saved
+
+    def test_load_bits_msb_first(self):
+        tck, tdi, tld, _, _ = self.stimulus_of([("load", 100.0, "1000000010010"), ("read", 120.0, "functional")])
         # TEN (bit 12, 1) from 100 us, bit 11 (0) from 101 us, bit 4 (1) from 108 us, bit 1 (1) from 111 us
         self.assertIn("100.0010u {vdd}", tdi)
         self.assertIn("101.0010u 0", tdi)
@@ -256,23 +267,59 @@ class Stimulus(unittest.TestCase):
         self.assertIn("113.5010u {vdd}", tck)
         self.assertNotIn("114.5010u {vdd}", tck)
 
-    def test_word_too_wide_fails(self):
-        saved = model_bench.SCHEDULE
-        try:
-            model_bench.SCHEDULE = [("word", 100.0, 1 << 13), ("read", 120.0, "functional")]
-            with self.assertRaises(BenchError):
-                model_bench.stimulus()
-        finally:
-            model_bench.SCHEDULE = saved
+    def test_short_load_edges(self):
+        # two bits, 1 then 0: TDI high over the first microsecond only, shift edges at 100.5 and
+        # 101.5 us and the load edge at 102.5 us, and no fourth edge
+        tck, tdi, tld, _, _ = self.stimulus_of([("load", 100.0, "10"), ("read", 120.0, "functional")])
+        self.assertIn("100.0010u {vdd}", tdi)
+        self.assertIn("101.0010u 0", tdi)
+        self.assertIn("100.5010u {vdd}", tck)
+        self.assertIn("101.5010u {vdd}", tck)
+        self.assertIn("102.5010u {vdd}", tck)
+        self.assertNotIn("103.5010u {vdd}", tck)
+        self.assertIn("102.0010u {vdd}", tld)
+        self.assertIn("103.0010u 0", tld)
+        self.assertNotIn("100.0010u {vdd}", tld)
+
+    def test_clear_pulse(self):
+        *_, trst = self.stimulus_of([("trst", 100.0, None), ("read", 120.0, "functional")])
+        self.assertIn("5.0010u {vdd}", trst)
+        self.assertIn("100.0010u 0", trst)
+        self.assertIn("101.0010u {vdd}", trst)
+
+    def test_bad_loads_fail(self):
+        for bits in ("", "1" * 14, "102"):
+            with self.subTest(bits=bits):
+                with self.assertRaises(BenchError):
+                    self.stimulus_of([("load", 100.0, bits), ("read", 120.0, "functional")])
+                with self.assertRaises(BenchError):
+                    self.registers_of([("load", 100.0, bits), ("read", 120.0, "functional")])
 
     def test_schedule_out_of_order_fails(self):
-        saved = model_bench.SCHEDULE
-        try:
-            model_bench.SCHEDULE = [("read", 100.0, "functional"), ("word", 90.0, 1)]
-            with self.assertRaises(BenchError):
-                model_bench.stimulus()
-        finally:
-            model_bench.SCHEDULE = saved
+        for schedule in ([("read", 100.0, "functional"), ("load", 90.0, "1")],
+                         [("load", 100.0, "11"), ("load", 102.0, "1")],
+                         [("trst", 100.0, None), ("load", 100.5, "1")]):
+            with self.subTest(schedule=schedule):
+                with self.assertRaises(BenchError):
+                    self.stimulus_of(schedule)
+
+    def test_registers_known_answer(self):
+        # a shift of 1 then of 0 and 1 leaves 0b101; TRST_N clears both registers
+        words = self.registers_of([("load", 10.0, "1"), ("read", 20.0, "a"), ("load", 20.0, "01"),
+                                   ("read", 30.0, "b"), ("trst", 30.0, None), ("read", 40.0, "c"),
+                                   ("load", 40.0, "1000000000001"), ("read", 60.0, "d"),
+                                   ("load", 60.0, "1"), ("read", 70.0, "e")])
+        self.assertEqual(words, {"a": 1, "b": 0b101, "c": 0, "d": (1 << 12) | 1, "e": 0b11})
+
+    def test_schedule_reads_hold_their_named_words(self):
+        # {TEN, TRIM[6:0], KICK, PD, SEL[2:0]}: each read's word is the one its name gives
+        words = model_bench.registers()
+        expected = {"functional": 0, "pd": 0b01000, "pd_release": 0, "kick": 0b10000, "kick_release": 0,
+                    "en_low": 0}
+        expected.update({name: int(name[3:]) for name in words if name.startswith("sel")})
+        self.assertEqual(words, expected)
+        self.assertEqual(sorted(name for name in words if name.startswith("sel")),
+                         [f"sel{k}" for k in range(1, 7)])
 
 
 class Trim(unittest.TestCase):
@@ -321,7 +368,7 @@ class Trim(unittest.TestCase):
     def test_whole_deck_steps_trim_in(self):
         deck, _, _ = model_bench.whole_deck(-42)
         harness = deck.index("harness.sp")
-        step = deck.index(".param trim_from=0 trim_to=-42 trim_at=252u")
+        step = deck.index(".param trim_from=0 trim_to=-42 trim_at=173u")
         self.assertGreater(step, harness)
 
     def test_whole_deck_code_outside_range_fails(self):

@@ -1,4 +1,4 @@
-* giabo stand-in: power-down and kick set and cleared at the bench's TLD edges
+* giabo stand-in: power-down and kick set at the bench's load edges and cleared at its TRST_N pulses
 
 * Each output carries final*before until PD loads at 65.5 us and leaks pd until PD clears at
 * 115.5 us. It then settles as final*(1 + tail_pd*exp(-(t - 115.5 us)/tau)), leaks kick while KICK

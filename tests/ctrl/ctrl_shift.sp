@@ -7,6 +7,9 @@
 .param vsupply=1.8
 .temp 27
 
+* KLU solver: the same time points as the default one, in less time (Design notes)
+.options klu
+
 * Supply
 VDD vdd 0 {vsupply}
 VSS vss 0 0

@@ -179,3 +179,19 @@ The main deck now steps at up to 500 ns, and a source with a corner every 40 ns 
 The gate-level shift check of giabo_ctrl (tests/ctrl/run_ctrl_shift.sh) ran past its 300 s time-out twice on an idle core here, where earlier clean-clone runs had passed it, and took 375 s without one. It now runs without a time-out in seconds. The model bench's whole-circuit runs, at tt beside five other runs on 8 cores, had not finished after 35 minutes, so the model and trim benches are allowed 90 minutes a run. Putting the longest benches first in signoff/giabo.toml changed nothing: signoff starts the runs in the order of the rows, the locked rows first, so the model bench started about 15 minutes into the table and the trim search after every locked row. The list is back in its earlier order.
 
 A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) passed the gate-level shift check, the 262 unit tests and both block configurations (SIGNOFF PASS) in its first 19 minutes. The whole circuit's table then ran with 8 to 11 processes on the 8 cores, and every row that had finished after 100 minutes was met, core and bank extracted. The outputs read 20.013 to 20.020 uA at tt and 14.03 to 30.22 uA over the corners, with a spread of 0.128 % and a coupling of 0.275 fC at most. The start-up devices drew 0.450 uA at most, supply rejection was 0.366 uA/V and noise 6.72 nA (fast_hot), and loop gain was -4.83 dB at most. The largest sigma over the 30 mismatch samples at tt was 0.54 %. Test-pin tracking read 0.258 % and disturbance 0.026 % at most (slow_cold), and model agreement 0.304, 0.424 and 1.125 % (tt, slow_cold, fast_hot). The trim search gave the same codes, errors and supply changes as the clean-clone run before it, which the datasheet's "Trim" section gives. The serial-word runs set the length. The model bench took 76 to 78 minutes a corner, the trim search 51 to 58, testmux 37 to 42, a power-down run about 20 and a test-tracking sample about 8. At that rate the whole sequence takes close to three hours on this machine, so it still does not fit CI's 120 minutes here. The serial benches are what remains to shorten, by fewer TCK edges or cheaper ones.
+
+## Most of a whole-circuit run went to the default solver and to full words
+ngspice's own counters (`rusage all`) on one test-tracking sample at tt, run by hand with the sign-off's settings, showed where its 612 s went: 3049 time points and 14442 Newton iterations over 13271 equations, with 300 s of device evaluation, 192 s of matrix factoring and 88 s of solving. Each TCK edge took about 26 accepted time points, most of them while the step grew back from a few picoseconds after the edge, at 4.7 iterations a point on average over the run.
+
+KLU now factors the matrix in every whole-circuit transient deck and in the decks that the model bench, the trim search and the gm-Rs bench write (`.options klu`), and in the gate-level shift check. The first try of KLU, on a revision before the trim, had stopped a start from 0 V with "timestep too small" (see "KLU stopped the start from 0 V"); on this revision the start-up bench started at tt, slow_cold and fast_hot with it. Measured by hand at tt, core and bank extracted:
+- The test-tracking sample took 286 s against 612 s, over the same 3049 time points, with the same tracking (0.410746 % and 0.120081 %); its factoring fell from 192 s to 31 s.
+- The start-up run with a 1 us ramp took 85 s against 174 s, and read 0.00275 % against 0.00280 %; at slow_cold 0.03602 % against 0.03609 %, and at fast_hot the same four figures as the clean-clone run.
+- The main bench read the same outputs, supply current, start-up current, spread and coupling (0.213446 fC against 0.213444 fC) in 219 s.
+- Supply rejection read 0.324709 uA/V as before, and the gate-level shift check passed its eleven checks in 230 s against 375 s.
+- ngspice's noise analysis does not run under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise deck keeps the default solver, and so do the model bench's short core and block runs, two of which hold .noise.
+
+The serial benches also shift fewer bits. TRST_N clears both registers, so a load needs only the bits that change from what the shift register holds, and a 1 us low pulse on TRST_N clears the control register as a tester does:
+- testtrack shifts one bit for SEL = 1 and two more for SEL = 5 (5 TCK pulses against 28), with the loads and reads where they were. It read the same tracking, 0.410746 % and 0.120081 % on sample 1, in 129 s a sample.
+- pdkick loads PD with four bits and KICK with five (11 TCK pulses against 56), and TRST_N clears each at the time the clearing word used to load. At tt it read the same figures to within 0.3 % of each (power-down current 0.00277 uA against 0.00278 uA, restart errors the same to six digits) in 318 s.
+- The model bench's schedule visits SEL 1, 2 and 5, then 3 and 6, then 4, PD and KICK with 23 TCK pulses in all against 140, clears with TRST_N pulses, and ends at 316 us against 417 us. Its whole-circuit runs now take a largest step of 1 us. A run of the earlier schedule at 1.98 V with KLU and 1 us steps read every current within 0.001 % of the clean-clone run's (100 ns steps, default solver) in 22 minutes against 76, and at tt the new schedule read the same agreement, 0.3039 %, at 100 ns and at 1 us steps, its two whole-circuit runs taking 431 and 457 s at 1 us. A unit test replays the schedule through the shift and control registers and checks that each read holds the word its name gives.
+- testmux keeps its seven 13-bit words, since its rows are about the selection changes that a full load makes. With KLU it read the same tracking and disturbance (0.0105893 % and 0.0146352 %) in 970 s against 1639 s. The trim search keeps its words too, since TEN is the word's first bit, and found the same code with the same figures (0.0865 % and 0.0340 %) in 21 minutes.
