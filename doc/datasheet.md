@@ -48,7 +48,7 @@ The outputs are specified into a next stage held at 0.7 V. The benches load each
 | 11:5 | TRIM | 0 | trim code, two's complement, used in place of TRIM_IN while TEN is set |
 | 12 | TEN | 0 | selects TRIM over TRIM_IN |
 
-Each rising TCK edge with TLD low shifts TDI into the shift register, so thirteen edges place a word, bit 12 first. A fourteenth rising edge with TLD high copies the shift register into the control register and does not shift. To select IN1 (SEL = 5) with the trim left to TRIM_IN, for example, the tester sends eight zeros, then 0, 0, 1, 0, 1, and raises TLD for one more edge. TRST_N must be high for a word to load, and TRST_N low clears both registers at once, so with TRST_N tied low in the application TEN is clear and TRIM_IN sets the trim. EN, PD and the trim code act without a clock, so the block starts from EN and TRIM_IN alone.
+Each rising TCK edge with TLD low shifts TDI into the shift register, so thirteen edges place a word, bit 12 first. A fourteenth rising edge with TLD high copies the shift register into the control register and does not shift. To select IN1 (SEL = 5) with the trim left to TRIM_IN, for example, the tester sends eight zeros, then 0, 0, 1, 0, 1, and raises TLD for one more edge. TRST_N must be high for a word to load, and TRST_N low clears both registers at once, so with TRST_N tied low in the application TEN is clear and TRIM_IN sets the trim. EN, PD and the trim code act without a clock, so the block starts from EN and TRIM_IN alone. Since TRST_N leaves the shift register at zero, a tester may shift only the bits that differ from what it holds: after TRST_N, one edge with TDI high and a load edge select IP1, and two more edges (TDI 0, then 1) and a load edge select IN1. The test-tracking, power-down and model benches load this way, and a 1 us low pulse on TRST_N clears PD or KICK; testmux and the trim search send whole words.
 
 The register was placed and routed through the kit's stock OpenROAD flow (sky130_fd_sc_hd, 60 x 60 um die) and timed with its routed parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. These are the worst of the kit's 1.60 V and 1.95 V views here: the flow script run by hand with the 100 C views gave 6.16 ns of setup slack and 0.264 ns of hold slack.
 
@@ -248,7 +248,7 @@ model/giabo_model.sv is a real-number SystemVerilog model of the whole block aro
 - after a start the outputs stay off for the loop's delay, sit at the core's error while the bypass is on, and then settle with the filter's time constant,
 - the noise of each output is the block's own .noise plus the core's VGN noise through the block's transfer.
 
-The model bench (scripts/model_bench.py) fits every parameter at the corner from block runs of the extracted netlists: giabo_core with giabo_cbias at 1.70, 1.80 and 1.90 V and 15 C away from the corner for the current and its slopes, one start of the core and cascode bias loaded by the bank, sink and test mux, from zero supply and after an EN pulse, for the delays, and giabo_bank, giabo_sink and giabo_tmux driven from the core's lines for the ratios, the replicas, the filter corner and their own noise. It then compares the model with the whole extracted circuit at 1.62 and 1.98 V, which no fit uses, through every test setting (each SEL, PD and its release, KICK and its release, EN low), and at both ends of the trim range: TRIM_IN steps to -42 during power-down on the 1.62 V run and to +37 on the 1.98 V run. The error is taken against the model's functional current of that output.
+The model bench (scripts/model_bench.py) fits every parameter at the corner from block runs of the extracted netlists: giabo_core with giabo_cbias at 1.70, 1.80 and 1.90 V and 15 C away from the corner for the current and its slopes, one start of the core and cascode bias loaded by the bank, sink and test mux, from zero supply and after an EN pulse, for the delays, and giabo_bank, giabo_sink and giabo_tmux driven from the core's lines for the ratios, the replicas, the filter corner and their own noise. It then compares the model with the whole extracted circuit at 1.62 and 1.98 V, which no fit uses, through every test setting (each SEL, PD and its clearing by TRST_N, KICK and its clearing, EN low), and at both ends of the trim range: TRIM_IN steps to -42 during power-down on the 1.62 V run and to +37 on the 1.98 V run. The error is taken against the model's functional current of that output.
 
 | Model | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
