@@ -21,7 +21,7 @@ Operation, the pins, the test register and its timing are described in the Giabo
 
 ## Results
 
-The resistor trim and the start-up's repair are built. CI passed the circuit of this revision in 100 minutes when it landed and kept none of its figures. The last clean-clone run of `.ci/run` here passed the unit tests and both block configurations (SIGNOFF PASS), and every row of the whole circuit that had finished after 100 minutes of its table was met, but at that rate the whole sequence takes close to three hours on 8 cores of this machine (Design notes, "The still logic set the length of most runs"). dip_recovery still misses at slow_cold, as signoff/pending lists. The tables below are therefore those of the revision before the trim, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
+The resistor trim and the start-up's repair are built. A clean-clone run of `.ci/run` of the present revision here (empty HOME, 8 cores) took 80 minutes: the unit tests and both block configurations passed (SIGNOFF PASS), and the whole circuit ended SIGNOFF OPEN with every row met except dip_recovery at slow_cold, which signoff/pending lists, and with its four planted faults caught (Design notes, "Most of a whole-circuit run went to the default solver and to full words"). The tables below are still those of the revision before the trim. That run's figures are in the same note, and the trim's own figures, from the runs named with them, are in the datasheet's "Trim" section and in "Corners, crossings and operating points".
 
 giabo_core and giabo_bank are drawn, and every figure below comes from the whole circuit with those two blocks simulated from their extracted layouts (devices and wiring capacitance) and the cascode bias, sink, test mux and logic from their schematics with estimated wire loads. The judged outputs are those of the product top giabo. The run is `signoff run` on the three configurations of the revision that adds the output-coupling and supply-rejection rows, which ended SIGNOFF PASS on all three in 27.1 minutes on 8 cores, and `.ci/run` on a clean clone of the same revision with an empty HOME, which ended SIGNOFF PASS with the same figures. The logic rows come from Icarus and the flow rows from OpenROAD in the same run. signoff's table calls every row of this configuration "met on the schematic"; its closing note names the blocks that were simulated from schematics (giabo_ctrl, giabo_cbias, giabo_sink, giabo_tmux). Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 110 C, low R and C). The worst value over the row's corners is given, and where it occurred.
 
@@ -96,7 +96,7 @@ The corners, the five crossings of the specification's ranges and the headroom o
 4. prints signoff/pending, the list of open items (at this revision the dip-recovery row at slow_cold),
 5. runs `signoff run` on signoff/giabo_core.toml, signoff/giabo_bank.toml and signoff/giabo.toml.
 
-Before the trim, the whole sequence took 29.5 minutes on 8 cores in a clean clone with an empty HOME, of which the whole circuit's rows took 24.2 minutes and its three planted faults 4.6. With the trim's logic it does not yet fit CI's aim of 30 minutes (see "Results"). Most of the sequence is now the benches that shift serial words through the logic's gate netlist (the model bench, the trim search, the test mux and the test-pin tracking), since each TCK edge takes tens of short time steps through its 1556 transistors. The mismatch, supply, noise and stability benches, in which no logic acts, run the top with the logic's outputs held (Design notes, "The still logic set the length of most runs"). JOBS sets the number of cores that signoff uses (`make test JOBS=4`), by default all of them. Only a run whose last line is SIGNOFF PASS is signed off.
+Before the trim, the whole sequence took 29.5 minutes on 8 cores in a clean clone with an empty HOME, of which the whole circuit's rows took 24.2 minutes and its three planted faults 4.6. With the trim's logic it took 80 minutes here in a clean clone, of which the whole circuit's rows took 60 minutes and its four planted faults 4, so it fits CI's limit of 120 minutes but not its aim of 30 (see "Results"). Most of it goes to the benches that drive the logic's gate netlist (the test mux, the trim search, the test-pin tracking over 30 samples and the model bench), since each TCK edge takes tens of short time steps through its 1556 transistors. The mismatch, supply, noise and stability benches, in which no logic acts, run the top with the logic's outputs held (Design notes, "The still logic set the length of most runs"), the whole-circuit transients factor with KLU, and the test-pin tracking, power-down and model benches load only the bits that change (Design notes, "Most of a whole-circuit run went to the default solver and to full words"). JOBS sets the number of cores that signoff uses (`make test JOBS=4`), by default all of them. Only a run whose last line is SIGNOFF PASS is signed off.
 
 signoff is the sign-off command of the design machines, installed under /opt/signoff with `signoff` on PATH (version 1.6c here). The project uses it as installed and does not ship it, and no package registry serves it. `$PDK_ROOT` must hold sky130A with its libs.tech (ngspice models) and libs.ref (sky130_fd_sc_hd cells, Liberty and Verilog models). `$FLOW_HOME` must hold OpenROAD-flow-scripts, whose stock Makefile the flow bench calls.
 

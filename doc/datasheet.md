@@ -6,7 +6,7 @@ Figures in this datasheet come from these runs:
 
 | Run | What it simulates | Command |
 |---|---|---|
-| sign-off | the whole circuit with giabo_core and giabo_bank extracted from their layouts (devices and wiring capacitance), the cascode bias, sink, test mux and the logic's gate netlist from their schematics with estimated wire loads. From this revision on, the mismatch, supply, noise and stability benches, in which no logic acts, hold the logic's outputs at their reset levels by one inverter each (giabo_held) | `make test` (CI), signoff/giabo.toml, results in build/signoff/giabo/spec/table.md |
+| sign-off | the whole circuit with giabo_core and giabo_bank extracted from their layouts (devices and wiring capacitance), the cascode bias, sink, test mux and the logic's gate netlist from their schematics with estimated wire loads. From this revision on, the mismatch, supply, noise and stability benches, in which no logic acts, hold the logic's outputs at their reset levels by one inverter each (giabo_held), the whole-circuit transients factor with KLU, and the test-tracking, power-down and model benches load only the bits that change (Design notes, "Most of a whole-circuit run went to the default solver and to full words") | `make test` (CI), signoff/giabo.toml, results in build/signoff/giabo/spec/table.md |
 | block sign-off | giabo_core and giabo_bank alone, extracted | `make test`, signoff/giabo_core.toml and signoff/giabo_bank.toml |
 | model | the real-number model, fitted from extracted block runs at each corner (see "Real-number model") | the model bench of the sign-off run |
 | curves | the whole circuit as in the sign-off run, swept | `make plots` |
@@ -104,7 +104,7 @@ EN low, PD set or KICK set discharges the timer, so every later start gets the w
 |---|---|---|---|
 | output error 50 us after EN rises | at most 1 % | 0.058 % (slow_cold) | sign-off run, enable bench |
 | output error 50 us after EN returns from 1 us low | at most 1 % | 0.0018 % (slow_cold) | sign-off run, enable bench |
-| supply current with PD set | at most 2 uA | 0.40 uA (fast_hot) | pdkick bench of the present revision at fast_hot, `signoff sim signoff/giabo.toml pdkick --corner fast_hot` (Design notes, "The power-down current read the register's clock") |
+| supply current with PD set | at most 2 uA | 0.40 uA (fast_hot) | pdkick bench in the clean-clone run of the present revision (Design notes, "Most of a whole-circuit run went to the default solver and to full words"); the reason it moved from 0.80 uA is in Design notes, "The power-down current read the register's clock" |
 | each output and ITEST with PD set | at most 0.1 uA | 0.0057 uA (fast_hot) | sign-off run, pdkick bench |
 | each output and ITEST while KICK is set | at most 0.1 uA | 0.0056 uA (fast_hot, also at 1.62 V) | sign-off run, pdkick bench |
 | output error 50 us after PD is cleared or KICK released | at most 1 % | 0.027 % (slow_cold) | sign-off run, pdkick bench |
@@ -116,7 +116,7 @@ Each side of the block has one 1:1 replica of its output device on the shared fi
 | Test mode | Limit | Worst | Source |
 |---|---|---|---|
 | ITEST against the selected output | within 2 % | 0.26 % (slow_cold) | sign-off run, testmux bench |
-| ITEST against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 1.03 % (tt) | sign-off run, testtrack bench |
+| ITEST against IP1 and IN1, every one of 30 mismatch samples | within 2 % | 1.01 % (tt, sample 11) | testtrack bench in the clean-clone run of the present revision (Design notes, "Most of a whole-circuit run went to the default solver and to full words") |
 | change of any functional output when the selection changes | at most 0.2 % | 0.026 % (slow_cold) | sign-off run, testmux bench |
 
 Because there is only one replica a side, SEL 1 to 4 all put the sourced replica on ITEST and repeat one measurement, and SEL 5 and 6 repeat another. A tester therefore screens the core, the cascode bias, the shared gate lines with their filters, and the two replicas. It does not screen each output device or its cascode. For example, with the drains of IP3's output cascode (all four fingers) opened in the extracted bank at slow_cold, IP3 carries no current, while ITEST with SEL = 3 reads the same as on a good die:
@@ -167,7 +167,7 @@ ITEST is read 40 us after each load, because the filters take 7 to 10.5 us a tim
 | sf, -20 C, 1.62 V, high R and C | +33 | 7 | 0.53 % | 0.01 % | 4 |
 | fs, 110 C, 1.98 V, low R and C | -37 | 7 | 0.03 % | 0.13 % | 5 |
 
-The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. In the clean-clone run of the present revision (Design notes, "The test-mux runs timed out in the clean-clone sign-off") it left the worst output 0.087 % from 20 uA at tt (code 0, supply change 0.034 %), 0.43 % at slow_cold (7 steps from the end, 0.11 %) and 0.145 % at fast_hot (code -33, 0.093 %, 9 steps from the end). The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
+The three corners come from the trim bench on the schematic (`signoff sim signoff/giabo.toml trim --schematic`, with the tap switches of standard VT), and the two extremes from the same bench with core and bank extracted and high-VT tap switches (`signoff sim sim/crossings.toml trim --corner sf_cold,fs_hot`). The sign-off run repeats the three corners with core and bank extracted. In the clean-clone run of the present revision (Design notes, "Most of a whole-circuit run went to the default solver and to full words") it left the worst output 0.087 % from 20 uA at tt (code 0, supply change 0.034 %), 0.43 % at slow_cold (7 steps from the end, 0.11 %) and 0.145 % at fast_hot (code -33, 0.093 %, 9 steps from the end). The step between codes is 1.09 to 1.27 % of the loop current over every code at the three corners (coresteps bench of the block sign-off, giabo_core extracted), so a search that keeps the nearer neighbour leaves at most about 0.64 % of quantisation, plus the mirror errors of each output against the replica.
 
 Under mismatch the trimmed error of an output adds its ratio to the sourced replica on ITEST, which the search trims, to the quantisation. `make trim-mismatch` ran the search on mismatch samples at tt, core and bank extracted, and 24 of its 30 samples had finished when this revision was written. The worst output's error against 20 uA after the search averaged 0.58 % with a sigma of 0.29 % and reached 1.39 % at most (nominal tt: 0.087 %), with codes from -3 to +2. The change from 1.62 to 1.98 V at the code found stayed within 0.07 % in all but one sample, which read 2.39 % (sample 12): all six outputs were 2.4 % lower at 1.62 V than at 1.8 V. Its cause was not traced (see "Known limits").
 
@@ -185,7 +185,7 @@ A constant-gm current keeps its temperature slope after the trim, which sets onl
 | current per volt of supply ripple, greatest from 1 kHz to 1 MHz | at most 0.4 uA/V | 0.337 uA/V | 0.353 uA/V | 0.378 uA/V | sign-off run, supply bench |
 | charge from a 0.5 V, 1 ns step on another output's pin | at most 1 fC | 0.256 fC | 0.232 fC | 0.302 fC | sign-off run, main bench |
 | supply current, less the delivered outputs | at most 100 uA at tt | 92.8 uA | 65.4 uA | 138.0 uA | sign-off run, main bench |
-| start-up devices, after the start | at most 1 uA | 0.271 uA | 0.195 uA | 0.450 uA | main bench in the clean-clone run of the present revision (Design notes, "The test-mux runs timed out in the clean-clone sign-off") |
+| start-up devices, after the start | at most 1 uA | 0.271 uA | 0.195 uA | 0.450 uA | main bench in the clean-clone run of the present revision (Design notes, "Most of a whole-circuit run went to the default solver and to full words") |
 | gm Rs of the unit PMOS, change from tt, worst over -20, 27 and 110 C | within 10 % | -0.53 % | -0.71 % | -1.47 % | sign-off run, gmrs bench |
 | core loop gain | at most -2 dB | -5.28 dB | -5.48 dB | -5.11 dB | sign-off run, stability bench |
 | output noise, 10 kHz to 10 MHz | at most 12 nA (stretch 8 nA) | 5.34 nA | 4.47 nA | 6.65 nA | sign-off run, noise bench |
@@ -252,7 +252,7 @@ The model bench (scripts/model_bench.py) fits every parameter at the corner from
 
 | Model | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| worst output or ITEST error against the transistors | within 3 % | 0.304 % | 0.424 % | 1.125 % | model bench in the clean-clone run of the present revision (Design notes, "The test-mux runs timed out in the clean-clone sign-off") |
+| worst output or ITEST error against the transistors | within 3 % | 0.304 % | 0.424 % | 1.124 % | model bench in the clean-clone run of the present revision (Design notes, "Most of a whole-circuit run went to the default solver and to full words") |
 | core branch current at 1.8 V | | 10.05 uA | 7.12 uA | 14.87 uA | model parameters, extracted core |
 | core current change per volt | | 0.66 % | 0.74 % | 1.01 % | model parameters, extracted core |
 | core current change per kelvin | | 0.21 % | 0.33 % | 0.11 % | model parameters, extracted core |

@@ -195,3 +195,14 @@ The serial benches also shift fewer bits. TRST_N clears both registers, so a loa
 - pdkick loads PD with four bits and KICK with five (11 TCK pulses against 56), and TRST_N clears each at the time the clearing word used to load. At tt it read the same figures to within 0.3 % of each (power-down current 0.00277 uA against 0.00278 uA, restart errors the same to six digits) in 318 s.
 - The model bench's schedule visits SEL 1, 2 and 5, then 3 and 6, then 4, PD and KICK with 23 TCK pulses in all against 140, clears with TRST_N pulses, and ends at 316 us against 417 us. Its whole-circuit runs now take a largest step of 1 us. A run of the earlier schedule at 1.98 V with KLU and 1 us steps read every current within 0.001 % of the clean-clone run's (100 ns steps, default solver) in 22 minutes against 76, and at tt the new schedule read the same agreement, 0.3039 %, at 100 ns and at 1 us steps, its two whole-circuit runs taking 431 and 457 s at 1 us. A unit test replays the schedule through the shift and control registers and checks that each read holds the word its name gives.
 - testmux keeps its seven 13-bit words, since its rows are about the selection changes that a full load makes. With KLU it read the same tracking and disturbance (0.0105893 % and 0.0146352 %) in 970 s against 1639 s. The trim search keeps its words too, since TEN is the word's first bit, and found the same code with the same figures (0.0865 % and 0.0340 %) in 21 minutes.
+
+A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) took 80 minutes (4814 s). The gate-level shift check, the 267 unit tests and both block configurations passed (SIGNOFF PASS) in its first 17 minutes. The whole circuit's table took 60 minutes (3597 s) and ended SIGNOFF OPEN: 71 of 72 rows met, with dip_recovery at slow_cold missed at 0.758 % as signoff/pending lists, and the four planted faults caught in 237 s. Its figures, core and bank extracted:
+- outputs 20.013 to 20.020 uA at tt and 14.03 to 30.22 uA over the corners, spread 0.128 %, coupling 0.275 fC, supply current 93.44 uA at tt
+- start-up devices 0.271, 0.195 and 0.450 uA (tt, slow_cold, fast_hot), supply rejection 0.366 uA/V, noise 6.72 nA and loop gain -4.83 dB at most
+- test-pin tracking 0.258 % and disturbance 0.026 % at most, and over the 30 mismatch samples 1.01 % at most (tt, sample 11)
+- model agreement 0.304, 0.424 and 1.124 % (tt, slow_cold, fast_hot)
+- trim search codes 0, +30 and -33, worst output 0.087, 0.428 and 0.145 % from 20 uA
+- supply current with PD set 0.400 uA at fast_hot, and the restart errors after PD and KICK 0.031 % at most
+- largest mismatch sigma 0.536 % at tt and 0.643 % at slow_cold, start-up error under mismatch 0.239 % at most
+
+The serial benches no longer set the length alone. The busiest benches by run time summed over their runs were testmux (67 minutes), the trim search (65), test-pin tracking (63), the model bench (60, with two simulations at once), mismatch (53) and main (32). Its runs added up to about 436 minutes in the table's 60, so the 8 cores were nearly always busy, and a shorter sign-off now needs fewer or cheaper runs across these benches, not one of them.
