@@ -50,18 +50,18 @@ The outputs are specified into a next stage held at 0.7 V. The benches load each
 
 Each rising TCK edge with TLD low shifts TDI into the shift register, so thirteen edges place a word, bit 12 first. A fourteenth rising edge with TLD high copies the shift register into the control register and does not shift. To select IN1 (SEL = 5) with the trim left to TRIM_IN, for example, the tester sends eight zeros, then 0, 0, 1, 0, 1, and raises TLD for one more edge. TRST_N must be high for a word to load, and TRST_N low clears both registers at once, so with TRST_N tied low in the application TEN is clear and TRIM_IN sets the trim. EN, PD and the trim code act without a clock, so the block starts from EN and TRIM_IN alone. Since TRST_N leaves the shift register at zero, a tester may shift only the bits that differ from what it holds: after TRST_N, one edge with TDI high and a load edge select IP1, and two more edges (TDI 0, then 1) and a load edge select IN1. The test-tracking, power-down and model benches load this way, and a 1 us low pulse on TRST_N clears PD or KICK; testmux and the trim search send whole words.
 
-The register was placed and routed through the kit's stock OpenROAD flow (sky130_fd_sc_hd, 60 x 60 um die) and timed with its routed parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. These are the worst of the kit's 1.60 V and 1.95 V views here: the flow script run by hand with the 100 C views gave 6.16 ns of setup slack and 0.264 ns of hold slack.
+The register was placed and routed through the kit's stock OpenROAD flow (sky130_fd_sc_hd, 60 x 60 um die) and timed with its routed parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. These are the worst of the kit's 1.60 V and 1.95 V views here: on the register of the revision before the trim, the flow script run by hand with the 100 C views gave 6.16 ns of setup slack and 0.264 ns of hold slack.
 
 | Timing, TCK at 50 MHz | Value | Source |
 |---|---|---|
 | TDI and TLD valid after a rising TCK edge | at most 8 ns | constraint of the flow |
 | TDI and TLD held after a rising TCK edge | at least 2 ns | constraint of the flow |
 | TDO valid after a rising TCK edge | at most 12 ns | constraint of the flow |
-| worst setup slack | 5.67 ns (slow corner) | flow bench, sign-off run |
-| worst hold slack | 0.243 ns (fast corner) | flow bench, sign-off run |
-| routing DRC, antenna and unrouted-net violations | 0 | flow bench, sign-off run |
+| worst setup slack | 4.04 ns (slow corner) | flow bench, clean-clone run of the present revision |
+| worst hold slack | 0.250 ns (fast corner) | flow bench, clean-clone run of the present revision |
+| routing DRC, antenna and unrouted-net violations | 0 | flow bench, clean-clone run of the present revision |
 
-The self-checking testbench (bench/logic_tb.sv) drives the register around the real-number model and made 79 checks with no failure: every selection, PD and KICK and their release, TDO, a word loaded one clock early and one late, EN, and outputs held while a word shifts. The reset test found no unknown output after TRST_N, on the RTL and on the gate netlist (sign-off run, logic bench).
+The self-checking testbench (bench/logic_tb.sv) drives the register around the real-number model and made 1518 checks with no failure (clean-clone run of the present revision): every selection, PD and KICK and their release, TDO, a word loaded one clock early and one late, EN, TRST_N while running, outputs held while a word shifts, every trim code through TRIM_IN and through the register with one row and one column line low, codes beyond both ends, and TEN's override of TRIM_IN and its clearing. The reset test found no unknown output after TRST_N, on the RTL and on the gate netlist (sign-off run, logic bench).
 
 EN and TRST_N reach the analog controls within 10 ns at both corners. The analog blocks take microseconds to respond, so these paths have no hold requirement.
 

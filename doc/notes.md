@@ -206,3 +206,5 @@ A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) took 80 minutes (
 - largest mismatch sigma 0.536 % at tt and 0.643 % at slow_cold, start-up error under mismatch 0.239 % at most
 
 The serial benches no longer set the length alone. The busiest benches by run time summed over their runs were testmux (67 minutes), the trim search (65), test-pin tracking (63), the model bench (60, with two simulations at once), mismatch (53) and main (32). Its runs added up to about 436 minutes in the table's 60, so the 8 cores were nearly always busy, and a shorter sign-off now needs fewer or cheaper runs across these benches, not one of them.
+
+A second clean-clone `.ci/run`, of the revision that added the paragraphs above to README, datasheet and these notes, took 66 minutes (3978 s) on an otherwise idle machine. Its whole-circuit table (3049 s) read the same figures and ended SIGNOFF OPEN on dip_recovery alone, and the four faults were caught in 226 s.
