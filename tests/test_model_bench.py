@@ -236,21 +236,19 @@ class Header(unittest.TestCase):
 
 
 class Stimulus(unittest.TestCase):
-    def stimulus_of(self, schedule):
+    def with_schedule(self, schedule, function):
         saved = model_bench.SCHEDULE
         try:
             model_bench.SCHEDULE = schedule
-            return model_bench.stimulus()
+            return function()
         finally:
             model_bench.SCHEDULE = saved
 
+    def stimulus_of(self, schedule):
+        return self.with_schedule(schedule, model_bench.stimulus)
+
     def registers_of(self, schedule):
-        saved = model_bench.SCHEDULE
-        try:
-            model_bench.SCHEDULE = schedule
-            return model_bench.registers()
-        finally:
-            model_bench.SCHEDULE = saved
+        return self.with_schedule(schedule, model_bench.registers)
 
     def test_load_bits_msb_first(self):
         tck, tdi, tld, _, _ = self.stimulus_of([("load", 100.0, "1000000010010"), ("read", 120.0, "functional")])

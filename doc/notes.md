@@ -208,3 +208,6 @@ A clean-clone `.ci/run` of this revision (empty HOME, 8 cores) took 80 minutes (
 The serial benches no longer set the length alone. The busiest benches by run time summed over their runs were testmux (67 minutes), the trim search (65), test-pin tracking (63), the model bench (60, with two simulations at once), mismatch (53) and main (32). Its runs added up to about 436 minutes in the table's 60, so the 8 cores were nearly always busy, and a shorter sign-off now needs fewer or cheaper runs across these benches, not one of them.
 
 A second clean-clone `.ci/run`, of the revision that added the paragraphs above to README, datasheet and these notes, took 66 minutes (3978 s) on an otherwise idle machine. Its whole-circuit table (3049 s) read the same figures and ended SIGNOFF OPEN on dip_recovery alone, and the four faults were caught in 226 s.
+
+## A conditional netlist broke the kit's parameters
+A first way to run the test-tracking bench without the logic's clock was a held selection: giabo_ctrl_held chose its selection inverters with ngspice's `.if (held_sel == k)` blocks. With any `.if` in the deck, ngspice stopped on the kit's own parameters ("Undefined parameter [rrdl]", also with a plain resistor and no held_sel at all), and an instance multiplier of zero for the unused inverter is refused by the kit's BSIM4 model ("multiplier = 0 is not positive"). The held selection was dropped; the bench keeps the real logic and loads its selections with the few bits that change after TRST_N (see the entry above).
