@@ -13,7 +13,7 @@ vtck tck_d 0 0
 vtdi tdi_d 0 0
 vtld tld_d 0 0
 
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 .param trim_from=0

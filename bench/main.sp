@@ -18,7 +18,7 @@ rtdi tdi_d tdi 1k
 rtld tld_d tld 1k
 
 * TRIM_IN through 1 kOhm, as fuses drive it: trim_from until trim_at, then trim_to
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 .param trim_from=0

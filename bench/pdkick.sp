@@ -27,7 +27,7 @@ vtck tck_d 0 pwl(0 0 61u 0
 vtdi tdi_d 0 pwl(0 0 61u 0 61.001u {vdd} 62u {vdd} 62.001u 0 180u 0 180.001u {vdd} 181u {vdd} 181.001u 0)
 vtld tld_d 0 pwl(0 0 65u 0 65.001u {vdd} 66u {vdd} 66.001u 0 185u 0 185.001u {vdd} 186u {vdd} 186.001u 0)
 
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 .param trim_from=0

@@ -17,7 +17,7 @@ vtld tld_d 0 0
 * read time, computed so that a ramp ending at 1.62 V is read from its end
 vread tread 0 {tramp * 1.62 / vdd + 50u}
 
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 .param trim_from=0

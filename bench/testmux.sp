@@ -47,7 +47,7 @@ vtdi tdi_d 0 pwl(0 0
 + 368u 0 368.001u {vdd} 369u {vdd} 369.001u 0
 + 432u 0 432.001u {vdd} 434u {vdd} 434.001u 0)
 
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 .param trim_from=0

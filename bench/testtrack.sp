@@ -23,7 +23,7 @@ vtld tld_d 0 pwl(0 0 45u 0 45.001u {vdd} 46u {vdd} 46.001u 0
 vtdi tdi_d 0 pwl(0 0 44u 0 44.001u {vdd} 45u {vdd} 45.001u 0
 + 47u 0 47.001u {vdd} 48u {vdd} 48.001u 0)
 
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 .param trim_from=0

@@ -164,7 +164,7 @@ def deck(header, netlist, fingers, ending, trim=0):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'giabo.spice'}",
-        "* KLU solver: the same time points as the default one, in less time (Design notes)",
+        "* KLU solver: the default one's figures in less time (Design notes)",
         ".options klu",
         "",
         "* supply ramp and pins, inputs through 1 kOhm with 1 ns edges",

@@ -509,7 +509,7 @@ def whole_deck(code):
         ".include header.spice",
         ".include netlist.spice",
         f".include {ROOT / 'cells' / 'giabo.spice'}",
-        "* KLU solver: the same time points as the default one, in less time (Design notes)",
+        "* KLU solver: the default one's figures in less time (Design notes)",
         ".options klu",
         "",
         "vvdd vdd 0 pwl(0 0 1u {vdd})",

@@ -120,7 +120,7 @@ def deck(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'giabo.spice'}",
-        "* KLU solver: the same time points as the default one, in less time (Design notes)",
+        "* KLU solver: the default one's figures in less time (Design notes)",
         ".options klu",
         "",
         f"vvdd vdd 0 {source(supply_pwl(vdd))}",

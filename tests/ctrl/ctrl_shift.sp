@@ -7,7 +7,7 @@
 .param vsupply=1.8
 .temp 27
 
-* KLU solver: the same time points as the default one, in less time (Design notes)
+* KLU solver: the default one's figures in less time (Design notes)
 .options klu
 
 * Supply
